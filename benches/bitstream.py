@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+# ============================================================================
+# bitstream.py   Whole IP from reset for 256 cycles, transistors
+# ============================================================================
+# Runs at each corner from the project root, with the kit header and the leaf
+# cells that signoff writes. A first short run finds a cycle in which D is
+# high; the measured run then asserts RST while D = 1, so the forced D = 0 of
+# the first cycle after release is exercised from the wrong state.
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.data import MeasureError, read_table, report
+from measure.density import COLUMNS, measure
+
+ROOT = Path.cwd()
+LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
+
+PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+CYCLES = 256
+VREFP, VREFN, VREFX = 0.85, 0.25, 0.45
+CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
+FORCED_STEP, FORCED_SPAN = 1e-9, 25e-9
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def forced_points(stop):
+    points = []
+    for cycle in range(int(stop / PERIOD) + 1):
+        for start in (edge(cycle) - 1.5e-9, edge(cycle) + PERIOD / 2 - 1.5e-9):
+            points += [start + k * FORCED_STEP for k in range(int(FORCED_SPAN / FORCED_STEP))]
+    return " ".join(f"{time:.12g} {k % 2}" for k, time in enumerate(p for p in points if 0 < p < stop))
+
+
+def deck(header, netlist, vdd, rst, stop, data):
+    includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    reset = " ".join(f"{time:.9g} {level:.4g}" for time, level in rst)
+    return f"""* bitstream run
+.include {header}
+.include {netlist}
+{includes}
+
+XTOP  VDDI VSS CLKI RSTI VREFXI VREFPI VREFNI BS ts_top
+VDD   VDDA 0 {vdd}
+RVDD  VDDA VDDI 1
+VSS   VSS 0 0
+VCLK  CLKS 0 pulse(0 {vdd} {FIRST_EDGE - 1e-9:.9g} 2n 2n {PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})
+RCLK  CLKS CLKI 1k
+VRST  RSTS 0 pwl({reset})
+RRST  RSTS RSTI 1k
+VRX   VRXS 0 {VREFX}
+RRX   VRXS VREFXI 1k
+VRP   VRPS 0 {VREFP}
+RRP   VRPS VREFPI 1k
+VRN   VRNS 0 {VREFN}
+RRN   VRNS VREFNI 1k
+CBS   BS 0 50f
+
+* Time points forced every 1 ns for 25 ns after each clock edge. Without them
+* ngspice stops with 'timestep too small' at a clock edge within 5 to 30
+* cycles. The source drives a resistor only.
+VSTEP STEP 0 pwl(0 0 {forced_points(stop)})
+RSTEP STEP 0 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clki) v(bs) v(xtop.xmod.rsti) v(xtop.xmod.o1p) v(xtop.xmod.o1n) v(xtop.xmod.o2p) v(xtop.xmod.o2n) i(vdd)
++ v(xtop.xmod.g1p) v(xtop.xmod.g1n) v(xtop.xmod.g2p) v(xtop.xmod.g2n)
+tran 2n {stop:.9g} 0 50n
+let clk = v(clki)
+let bs = v(bs)
+let rsti = v(xtop.xmod.rsti)
+let o1p = v(xtop.xmod.o1p)
+let o1n = v(xtop.xmod.o1n)
+let o2p = v(xtop.xmod.o2p)
+let o2n = v(xtop.xmod.o2n)
+let idd = -i(vdd)
+let g1cm = (v(xtop.xmod.g1p) + v(xtop.xmod.g1n)) / 2
+let g2cm = (v(xtop.xmod.g2p) + v(xtop.xmod.g2n)) / 2
+wrdata {data} clk bs rsti o1p o1n o2p o2n idd g1cm g2cm
+.endc
+.end
+"""
+
+
+def sensor_deck(header, netlist):
+    return f"""* sensor DC output
+.include {header}
+.include {netlist}
+XSENS VDD 0 VSENS ts_sensor
+VDD   VDD 0 {{vdd}}
+.control
+op
+let vsens = v(vsens)
+echo "vsens_dc = $&vsens"
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", result.stdout + result.stderr):
+        raise MeasureError(f"ngspice failed on {path} (see {name}.log)")
+    return result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Capacitors of integrator 1, from the modulator's netlist
+# ----------------------------------------------------------------------------
+
+def capacitors():
+    text = (ROOT / "ip/ts_modulator.sp").read_text()
+    size = {name: float(value) * 1e-6 for name, value in re.findall(r"\b(ws1|wd1|wi1)\s*=\s*([\d.]+)u", text)}
+    if len(size) != 3:
+        raise MeasureError("ip/ts_modulator.sp: ws1, wd1 and wi1 not all found")
+
+    def cmim(side):
+        microns = side * 1e6
+        return CMIM_AREA * microns * microns + CMIM_EDGE * 4 * microns
+
+    return cmim(size["ws1"]), cmim(size["wd1"]), cmim(size["wi1"])
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def first_high_cycle(path, vdd, after):
+    table = read_table(path, ("clk", "bs"))
+    time, bs = table.scale, table.column("bs")
+    for cycle in range(after, after + 20):
+        sample = edge(cycle) + 0.2e-6
+        if sample > time[-1]:
+            break
+        if np.interp(sample, time, bs) > vdd / 2:
+            return cycle
+    raise MeasureError(f"{path}: D never high in the first cycles after reset")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Sensor DC output, unloaded
+    log = simulate(folder, "sensor", sensor_deck(header, netlist))
+    found = re.search(r"vsens_dc = (\S+)", log)
+    if not found:
+        raise MeasureError("sensor run printed no vsens_dc")
+    vsens_dc = float(found[1])
+
+    # Power-on reset released mid-P2 of cycle 1, then find a cycle with D = 1
+    power_on = [(0, vdd), (edge(1) + 0.7e-6, vdd), (edge(1) + 0.702e-6, 0)]
+    simulate(folder, "search", deck(header, netlist, vdd, power_on, edge(9), "search.dat"))
+    high = first_high_cycle(folder / "search.dat", vdd, 3)
+
+    # Assert RST 200 ns into that cycle's P1, while D is still 1, and release
+    # it 300 ns into P2 two cycles later: the release lands mid-P2 again, and
+    # RSTI falls two CLK rising edges later
+    assert_at = edge(high) + 0.2e-6
+    release_at = edge(high + 2) + 0.8e-6
+    reset = power_on + [(assert_at, 0), (assert_at + 2e-9, vdd), (release_at, vdd), (release_at + 2e-9, 0)]
+    stop = edge(high + 4 + CYCLES) + 0.1e-6
+    simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
+
+    # The window starts at the CLK edge that releases the last reset
+    table = read_table(folder / "bitstream.dat", COLUMNS + ("g1cm", "g2cm"))
+    rsti = table.column("rsti")
+    keep = table.scale >= release_at
+    table.rows = table.rows[keep]
+    if len(table) < 2 or not np.any(rsti[keep] > vdd / 2):
+        raise MeasureError("bitstream.dat: the second reset never reached the integrators")
+
+    cs, cdac, ci = capacitors()
+    figures = measure(table, vdd, VREFP, VREFN, VREFX, vsens_dc, cs, cdac, ci, CYCLES)
+    figures.update({"vsens_dc_v": vsens_dc, "reset_cycle": high, "cpu_s": cpu})
+
+    # OTA input common mode over the last 16 cycles: the Cdac plates set it
+    late = table.scale >= table.scale[-1] - 16 * PERIOD
+    span = table.scale[late][-1] - table.scale[late][0]
+    for name in ("g1cm", "g2cm"):
+        figures[f"{name}_v"] = float(np.trapezoid(table.column(name)[late], table.scale[late]) / span)
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"bitstream: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,125 @@
+.. ============================================================================
+.. design_review.rst   Review findings, their fixes and their coverage
+.. ============================================================================
+
+================================
+Design Review of the Temperature Sensor IP
+================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, and a second reading of the plan
+added two cases. The table below lists each finding with its failing case,
+its severity, the fix taken and the bench, row or pending item that covers
+it. A finding whose part is not built yet names the pending row that will
+carry it.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Integrator 1 clips. With a1 = 0.5 the first integrator swings 1.56
+       DAC steps for an input of 0.7, beyond the folded cascode's range.
+     - high
+     - a1 = Cdac1 / Ci1 = 0.2, b2 = 0.4, a2 = 0.5 (ts_modulator). Cs1 /
+       Cdac1 = 1.25, set by the sensor span of 0.12 to 0.74 V.
+     - bitstream prints swing1_v, swing2_v, out_min_v and out_max_v at
+       every corner.
+   * - 2
+     - Phase margin shown only in P2. In P1 the hold loop with Ci alone is
+       faster and has less margin, and OTA2 had no row at all.
+     - medium
+     - ota_ac measures both OTAs in P1 and P2 with their next-stage loads
+       and prints the worse phase.
+     - rows ota1_phase_margin, ota2_phase_margin, ota_cm_phase_margin.
+   * - 3
+     - Reset released into P2. The first bit depends on edge skew.
+     - medium
+     - ts_clkgen releases RSTI at a CLK rising edge through two flip-flops
+       and suppresses the first comparator clock.
+     - clkgen_reset (release_in_p1, first_ck_suppressed, reset_errors) at
+       every corner; the model agreement row is pending with the model.
+   * - 4
+     - Shorted Ci parks the OTA inputs at 0.55 V, where the pMOS pair has
+       no tail headroom at slow_cold.
+     - high
+     - Reset ties the input plates of Ci to VCMI and the output plates to
+       VCMO (ts_integrator).
+     - row density at slow_cold, which runs from reset; g1cm_v and g2cm_v
+       printed by bitstream.
+   * - 5
+     - Offset of integrator 1 moves the density by (1 + Cs / Cdac) Vos /
+       (2 VDAC), and corner runs never see it.
+     - medium
+     - OTA1's pair is 36 um by 1 um in six fingers (1.1 mV rms from a
+       30-sample run of ota_ac).
+     - row integrator1_mismatch (30 samples).
+   * - 6
+     - One sinc3 word from reset is not the density.
+     - medium
+     - Not built yet. dvalid from the third word, and model_trim runs three
+       words per point.
+     - pending: decimator_bench, temperature_error, and the decimator cell.
+   * - 7
+     - Supply rejection target below the slope floor.
+     - medium
+     - The sensor slope is -2.25 to -2.45 mV/K, and M1 is cascoded. The
+       shift is 1.1 to 1.5 C at the corners.
+     - rows supply_shift and supply_shift_mismatch.
+   * - 8
+     - The sensor's lower-supply case: slow_cold at 1.08 V.
+     - high
+     - Long M3, M4 (lower threshold) and the stack of the design note,
+       Section 1.4. The cascode MC is still 33 mV inside triode at
+       slow_cold.
+     - rows nonlinearity and supply_shift at slow_cold; the MC margin is a
+       pending item.
+   * - 9
+     - OTA gain target without margin for fast_hot.
+     - medium
+     - Gain-boosted folded cascode, 81.6 dB at typical and 76.1 dB at
+       fast_hot.
+     - rows ota1_gain and ota2_gain at every corner.
+   * - 10
+     - Comparator below threshold at slow_cold.
+     - medium
+     - nMOS pair 0.5 um long (threshold about 0.32 V). 1.6 ns for 1 mV at
+       slow_cold.
+     - comparator bench, goal on comparator.resolve_ns.
+   * - 11
+     - Density rows too coarse to see a few kelvin.
+     - medium
+     - bitstream prints density_corrected and corrected_error from
+       integrator 1's final state. The model is not built yet.
+     - goal on the transistors' corrected_error; the model's agreement on
+       it is pending with the model.
+   * - 12
+     - A locked limits file of kind analog for the drawn sensor.
+     - none
+     - Not taken, as in the plan. The analog configuration comes with the
+       drawn core.
+     - pending: the drawn core.
+   * - 13
+     - The Cdac bottom plates' P1 level was undefined, yet it alone sets
+       the OTA input common mode once Cs floats in P2.
+     - high
+     - In P1 both Cdac bottom plates go to VCMO = (VREFP + VREFN) / 2 and
+       their top plates to VCMI, in both integrators. ts_bias makes both
+       levels from the bench references.
+     - bitstream prints g1cm_v and g2cm_v (goals 0.25 to 0.35 V).
+   * - 14
+     - Suppressing the first comparator clock does not force D = 0: an
+       unclocked StrongARM holds the NAND latch, so D = 1 survives reset.
+     - high
+     - The SR latch has a reset input, RSTL from ts_clkgen, which holds
+       D = 0 until the first enabled comparator clock. The bitstream bench
+       asserts RST while D = 1 before the measured window.
+     - comparator (reset_ok), clkgen_reset (first_dac_is_dn), bitstream
+       (reset_cycle) and row function_typical.

@@ -1,0 +1,98 @@
+.. ============================================================================
+.. failures.rst   Design failures, their causes and fixes
+.. ============================================================================
+
+=========================================
+Design Failures of the Temperature Sensor
+=========================================
+
+Each failure met while the first cut was built is kept here, with its cause
+and the fix taken. A failure that is still open says so and names its
+pending row.
+
+1. Sensor
+=========
+
+1.1 Supply shift without a cascode
+----------------------------------
+
+The first rebuilt cell had M1's drain directly on PB. PB follows VDD through
+the pMOS diode, so M1's drain moved with the supply, and its output
+conductance moved the loop's operating point. The supply shift was 4.6 C
+over 1.08 to 1.32 V. MC now cascodes M1 with its gate on N0, and the shift
+is 1.1 to 1.5 C at the three corners.
+
+1.2 M7 in triode at slow_cold
+-----------------------------
+
+With M0 as narrow as Table I suggests, its VGS at slow_cold was high enough
+to push M7's drain within its saturation voltage of the supply, so M0's
+current no longer followed the mirror ratio. M0 was widened to 30 / 10 um,
+which lowers its VGS and leaves M7 0.115 V of margin at slow_cold.
+
+1.3 Start-up that never let go
+------------------------------
+
+The first start-up sense node had a pull-down strong enough that M8 could
+not lift SU to VDD once the cell ran, so MS3 kept injecting current into
+VSENS and moved the output. The pull-down is now four 0.15 / 10 um devices
+in series (about 0.2 uA), against 0.3 of I1 from M8, and SU reaches VDD in
+the running state.
+
+1.4 Nonlinearity above its limit (open)
+---------------------------------------
+
+The rebuilt cell's nonlinearity after the two-point trim is 5.1 to 5.3 C
+against the specification's 2.0 C. Three attempts were recorded: a grid over
+the lengths of M3 and M4 in an earlier arrangement of the stack, a random
+search of 500 points over widths, lengths and mirror ratios of the present
+cell (best 4.3 C, which broke the VSENS range at fast_hot), and a local
+search with a scan of M3's width. None reached the limit while VSENS stayed
+within its range at every corner. The row stays in signoff/pending with the
+best figure, and the cascode MC also stays 33 mV inside triode at
+slow_cold (pending as well).
+
+2. Modulator
+============
+
+2.1 Sensor span against the planned Cs / Cdac
+---------------------------------------------
+
+The plan sized Cs / Cdac = 3.4 for a sensor span of 0.25 V. The ported cell
+spans 0.115 to 0.735 V over the three corners and the temperature range, so
+a ratio of 3.4 would drive u far beyond 0.7 and the loop out of its stable
+range. Cs / Cdac is 1.25 (Cs1 0.75 pF, Cdac1 0.6 pF, Ci1 3.0 pF), which
+maps the span to densities between about 0.15 and 0.85 with VREFX at
+0.45 V.
+
+2.2 Whole-IP transient stops with 'timestep too small'
+------------------------------------------------------
+
+The whole IP stopped after 5 to 30 cycles with 'timestep too small', always
+within a few nanoseconds of a clock edge. The node that ngspice names is the
+first node in its matrix, so it says nothing of the cause. The failure moves
+with any change of options, temperature or netlist, and it was seen with
+gear and trapezoidal integration, KLU and the sparse solver, relaxed
+tolerances, a smaller maximum step, estimated wire loads on every net of
+the leaf cells, a supply fed as a Norton source, the decoupling capacitor
+removed, the comparator's inputs driven from the testbench, and the sensor
+replaced by a source. The blocks' own benches run cleanly.
+
+3. Blocks built from briefs
+===========================
+
+3.1 Folded-cascode OTA
+----------------------
+
+A plain folded cascode did not reach the 70 dB design target of both OTAs
+with margin at fast_hot, and four sizings of it were tried before the
+regulated (gain-boosted) cascode was taken. Each booster has its own
+compensation, and both phases are shown stable in ota_ac.
+
+3.2 Clock generator reset bench
+-------------------------------
+
+The first reset bench drove the comparator inputs with no load and ramped
+the supply in zero time, so the reset sequence was judged on edges that the
+IP never sees. The bench now has 100 fF on the comparator inputs and a
+50 ns supply ramp.
