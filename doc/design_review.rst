@@ -44,8 +44,8 @@ carry it.
      - medium
      - ts_clkgen releases RSTI at a CLK rising edge through two flip-flops
        and suppresses the first comparator clock.
-     - clkgen_reset (release_in_p1, first_ck_suppressed, reset_errors) at
-       every corner; the model agreement row is pending with the model.
+     - row clkgen_reset (release_in_p1, first_ck_suppressed and
+       first_dac_is_dn counted in reset_errors) at every corner; the model agreement row is pending with the model.
    * - 4
      - Shorted Ci parks the OTA inputs at 0.55 V, where the pMOS pair has
        no tail headroom at slow_cold.
@@ -92,14 +92,15 @@ carry it.
      - medium
      - nMOS pair 0.5 um long (threshold about 0.32 V). 1.6 ns for 1 mV at
        slow_cold.
-     - comparator bench, goal on comparator.resolve_ns.
+     - row comparator_resolve of the project's configuration, at every
+       corner.
    * - 11
      - Density rows too coarse to see a few kelvin.
      - medium
      - bitstream prints density_corrected and corrected_error from
        integrator 1's final state. The model is not built yet.
-     - goal on the transistors' corrected_error; the model's agreement on
-       it is pending with the model.
+     - row corrected_density on the transistors (pending at fast_hot).
+       The model's agreement on it is pending with the model.
    * - 12
      - A locked limits file of kind analog for the drawn sensor.
      - none
@@ -113,7 +114,8 @@ carry it.
      - In P1 both Cdac bottom plates go to VCMO = (VREFP + VREFN) / 2 and
        their top plates to VCMI, in both integrators. ts_bias makes both
        levels from the bench references.
-     - bitstream prints g1cm_v and g2cm_v (goals 0.25 to 0.35 V).
+     - rows ota1_input_cm and ota2_input_cm (0.25 to 0.35 V) from the
+       whole-IP run at every corner.
    * - 14
      - Suppressing the first comparator clock does not force D = 0: an
        unclocked StrongARM holds the NAND latch, so D = 1 survives reset.
@@ -121,5 +123,5 @@ carry it.
      - The SR latch has a reset input, RSTL from ts_clkgen, which holds
        D = 0 until the first enabled comparator clock. The bitstream bench
        asserts RST while D = 1 before the measured window.
-     - comparator (reset_ok), clkgen_reset (first_dac_is_dn), bitstream
+     - rows comparator_reset and clkgen_reset, the bitstream bench
        (reset_cycle) and row function_typical.

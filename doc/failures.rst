@@ -70,13 +70,37 @@ maps the span to densities between about 0.15 and 0.85 with VREFX at
 
 The whole IP stopped after 5 to 30 cycles with 'timestep too small', always
 within a few nanoseconds of a clock edge. The node that ngspice names is the
-first node in its matrix, so it says nothing of the cause. The failure moves
-with any change of options, temperature or netlist, and it was seen with
-gear and trapezoidal integration, KLU and the sparse solver, relaxed
-tolerances, a smaller maximum step, estimated wire loads on every net of
-the leaf cells, a supply fed as a Norton source, the decoupling capacitor
-removed, the comparator's inputs driven from the testbench, and the sensor
-replaced by a source. The blocks' own benches run cleanly.
+first node in its matrix, so it says nothing of the cause. The failure moved
+with any change of options, temperature or netlist, and it stayed with gear
+and trapezoidal integration, KLU and the sparse solver, relaxed tolerances,
+a smaller maximum step, estimated wire loads on every net of the leaf cells,
+a supply fed as a Norton source, the decoupling capacitor removed, the
+comparator's inputs driven from the testbench, and the sensor replaced by a
+source. The kit's MOS model has no voltage limiting in its Verilog-A
+source, which is the likely reason that Newton's iteration, once it fails
+across an edge, does not recover at smaller steps.
+
+The fix is in the benches. Time points are forced every 1 ns for 25 ns
+after each clock edge by a source that drives only a resistor. Runs of 40
+cycles at 27, 27.01 and 27.02 C, which all stopped without them, passed with
+points every 0.2, 0.5 and 1 ns, and the whole IP then ran from reset at all
+three corners. The forced points add about half to the CPU time of a
+cycle.
+
+The integrator 1 bench stopped in 6 of its 30 mismatch
+samples. With points every 1 ns it still stopped in one sample at a clock
+edge, and in another its operating point failed, most likely on the
+bistable flops of ts_clkgen. It now forces points every 0.25 ns for
+the first 5 ns of each edge, and starts from rest with a supply ramp (uic),
+so that no operating point is needed. All 30 samples and the three corners
+then ran.
+
+2.3 Start-up bench stops on the slow ramp
+-----------------------------------------
+
+The 1 ms ramp of the start-up bench stopped with 'timestep too small' near
+0.8 ms of the ramp at slow_cold and fast_hot. A maximum step
+of 50 ns on that ramp lets both corners finish.
 
 3. Blocks built from briefs
 ===========================
@@ -84,10 +108,9 @@ replaced by a source. The blocks' own benches run cleanly.
 3.1 Folded-cascode OTA
 ----------------------
 
-A plain folded cascode did not reach the 70 dB design target of both OTAs
-with margin at fast_hot, and four sizings of it were tried before the
-regulated (gain-boosted) cascode was taken. Each booster has its own
-compensation, and both phases are shown stable in ota_ac.
+Four sizings of the OTA failed the gain or the phase margin in one of the
+two phases before the gain-boosted folded cascode with its own booster
+compensation met both in P1 and P2 at every corner.
 
 3.2 Clock generator reset bench
 -------------------------------

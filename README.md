@@ -56,7 +56,51 @@ The top cell ts_top has the ports below.
 
 ## 2. Results
 
-RESULTS
+The table below gives the figures of `signoff run signoff/tsense.toml` as
+run by `.ci/run` on a clean clone on 2026-12-25. Each figure is the worst of
+the three corners (typ 1.2 V 27 C, slow_cold 1.08 V -40 C, fast_hot 1.32 V
+125 C) unless a corner is named, and samples are 30 fixed-seed mismatch runs
+at typ. No block is drawn yet, so every figure is from the schematic, and
+the whole-IP rows are from all blocks as transistors.
+
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| Sensor nonlinearity after trim at 0 and 100 C | at most 2.0 C | 5.32 C (typ), 5.46 C in samples | schematic | missed |
+| Supply shift, 1.08 to 1.32 V | at most 3.0 C | 1.52 C (fast_hot), 1.51 C in samples | schematic | met |
+| PSRR, DC to 1 MHz | at least 26 dB | 34.2 dB (slow_cold) | schematic | met |
+| Start-up after a 10 us and a 1 ms ramp | at most 20 us | 0.03 us (slow_cold), 0 us | schematic | met |
+| Least core or bias current after start-up | at least 1 uA | 3.37 uA (slow_cold) | schematic | met |
+| OTA1 and OTA2 DC gain, worse phase | at least 60 dB | 76.1 and 76.4 dB (fast_hot) | schematic | met |
+| OTA1 and OTA2 phase margin, worse phase | at least 60 deg | 90.0 and 66.4 deg (fast_hot) | schematic | met |
+| Common-mode loop phase margin | at least 45 deg | 86.7 deg (slow_cold) | schematic | met |
+| OTA1 gain and phase margin in samples | at least 60 dB, 60 deg | 81.2 dB, 92.3 deg | schematic | met |
+| Integrator 1 density shift in samples | at most 0.02 | 0.0055 | schematic | met |
+| Density against prediction, 256 cycles from reset | at most 0.02 | 0.0025 (typ), 0.0008 (slow_cold), 0.0104 (fast_hot) | transistors | met |
+| Power at 1.2 V and 27 C | at most 200 uW | 91.5 uW | transistors | met |
+| Model agreement, temperature error, decimator rows | | not built | | pending |
+
+The project's own rows are listed below, from the same run.
+
+| Row | Bound | Result | Status |
+|---|---|---|---|
+| Comparator, 1 mV resolved | at most 100 ns | 1.59 ns (slow_cold) | met |
+| Comparator reset clears D = 1 | 1 | 1 at every corner | met |
+| Reset sequence errors of ts_clkgen | 0 | 0 at every corner | met |
+| Non-overlap gap | at least 5 ns | 7.7 ns (fast_hot) | met |
+| Integrator 1 density shift at the corners | at most 0.02 | 1.7e-5 (fast_hot) | met |
+| OTA1 and OTA2 input common mode | 0.25 to 0.35 V | 0.303 to 0.311 V | met |
+| Density corrected by integrator 1's final state | at most 0.005 | 0.0001 (typ), 0.0008 (slow_cold), 0.0093 (fast_hot) | missed at fast_hot |
+| CPU time of the whole-IP run | at most 480 s | 1431 s (typ), 1389 s (slow_cold), 1371 s (fast_hot) | missed |
+
+The whole-IP run at typ gives VSENS = 0.474 V, a density of 0.5273
+against a prediction of 0.5248, and swings of 0.160 V and 0.082 V a side on
+integrators 1 and 2. The CPU time is that of one ngspice thread for the
+whole IP, a 9-cycle run that finds a cycle with D = 1 and the measured run
+of 265 cycles, which asserts RST in that cycle and releases it before the
+256-cycle window. The stretch rows
+are missed: the supply shift is 1.52 C against 1.0 C, and PSRR at 1 MHz is
+34.9 dB at slow_cold against 40 dB. Every open item, with its reason, is in
+signoff/pending, which `make test` prints.
 
 ## 3. Use
 
