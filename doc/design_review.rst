@@ -2,9 +2,9 @@
 .. design_review.rst   Review findings, their fixes and their coverage
 .. ============================================================================
 
-================================
+==========================================
 Design Review of the Temperature Sensor IP
-================================
+==========================================
 
 1. Findings
 ===========

@@ -85,7 +85,10 @@ after each clock edge by a source that drives only a resistor. Runs of 40
 cycles at 27, 27.01 and 27.02 C, which all stopped without them, passed with
 points every 0.2, 0.5 and 1 ns, and the whole IP then ran from reset at all
 three corners. The forced points add about half to the CPU time of a
-cycle.
+cycle. Sparser points (every 2 ns for 12 ns) passed the same 40-cycle runs
+but stopped the whole-IP run at typ after 60 cycles and at fast_hot after 8,
+so the denser set stays. In the integrator 1 bench a shorter window of 12 ns
+made each run slower rather than faster.
 
 The integrator 1 bench stopped in 6 of its 30 mismatch
 samples. With points every 1 ns it still stopped in one sample at a clock
@@ -95,7 +98,22 @@ the first 5 ns of each edge, and starts from rest with a supply ramp (uic),
 so that no operating point is needed. All 30 samples and the three corners
 then ran.
 
-2.3 Start-up bench stops on the slow ramp
+2.3 Cs loads the sensor at fast_hot (open)
+------------------------------------------
+
+At fast_hot the density is 0.0104 above its prediction, and the density
+corrected by integrator 1's final state still 0.0093, against 0.0008 or
+less at the other corners. VSENS is lowest there (0.115 V) and the sensor's
+current weakest. Each P1 connects Cs, which P2 left at the mid-level of
+VSENS and VREFX, to VSENS, so the sampler draws a mean current from the
+sensor's output. A 60-cycle run of the whole IP at fast_hot that saved VSENS
+gave a mean of 0.1254 V against the 0.1149 V of the unloaded operating
+point. That shift of 10.5 mV is worth about 0.011 of density at
+Cs / Cdac = 1.25, which accounts for the error. The density row is met, and
+the fix (a smaller Cs with the loop rescaled, or a lower output impedance
+of the cell) is left to the work that closes the corners.
+
+2.4 Start-up bench stops on the slow ramp
 -----------------------------------------
 
 The 1 ms ramp of the start-up bench stopped with 'timestep too small' near

@@ -97,7 +97,9 @@ against a prediction of 0.5248, and swings of 0.160 V and 0.082 V a side on
 integrators 1 and 2. The CPU time is that of one ngspice thread for the
 whole IP, a 9-cycle run that finds a cycle with D = 1 and the measured run
 of 265 cycles, which asserts RST in that cycle and releases it before the
-256-cycle window. The stretch rows
+256-cycle window, measured while the other benches of the run share the
+eight cores. At fast_hot most of the density error comes from the load that
+the sampler puts on VSENS (design failures, Section 2.3). The stretch rows
 are missed: the supply shift is 1.52 C against 1.0 C, and PSRR at 1 MHz is
 34.9 dB at slow_cold against 40 dB. Every open item, with its reason, is in
 signoff/pending, which `make test` prints.
