@@ -118,8 +118,9 @@ keeping the supply shift under 1.5 C. Nonlinearity stayed between 4.3 and
 -------------------------
 
 The operating point at ss, 1.08 V and -40 C is listed below, from an
-operating-point run of the cell alone on the kit's models. The plan asks for
-0.1 V between VDS and the saturation voltage of every saturated device.
+operating-point run of the cell alone on the kit's models. The architecture
+(Section 5) asks for 0.1 V between VDS and the saturation voltage of every
+saturated device.
 
 .. list-table:: Sensor operating point at slow_cold (VSENS = 0.735 V)
    :header-rows: 1
@@ -202,10 +203,10 @@ Estimated wire loads are explicit capacitors in each cell.
 
 The loop is the Boser-Wooley form with two delaying integrators, a1 = 0.2,
 b2 = 0.4 and a2 = 0.5. The ported sensor spans 0.115 to 0.735 V over the
-corners and the temperature range, far more than the 0.25 V that the plan
-assumed, so Cs / Cdac is 1.25 rather than 3.4. With VREFX at 0.45 V and a
-0.6 V DAC step the span maps to u between -0.70 and +0.59, inside the
-loop's stable range. The capacitors are listed below.
+corners and the temperature range, far more than the 0.25 V that the
+architecture (Section 4) assumed, so Cs / Cdac is 1.25 rather than 3.4. With
+VREFX at 0.45 V and a 0.6 V DAC step the span maps to u between -0.70 and
++0.59, inside the loop's stable range. The capacitors are listed below.
 
 .. list-table:: Capacitors of the modulator
    :header-rows: 1

@@ -9,11 +9,11 @@ Design Review of the Temperature Sensor IP
 1. Findings
 ===========
 
-The plan was reviewed before design work, and a second reading of the plan
-added two cases. The table below lists each finding with its failing case,
-its severity, the fix taken and the bench, row or pending item that covers
-it. A finding whose part is not built yet names the pending row that will
-carry it.
+The architecture ("Temperature Sensor IP on SG13G2: Architecture") was
+reviewed before design work, and a second reading of it added two cases. The
+table below lists each finding with its failing case, its severity, the fix
+taken and the bench, row or pending item that covers it. A finding whose
+part is not built yet names the pending row that will carry it.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -104,8 +104,8 @@ carry it.
    * - 12
      - A locked limits file of kind analog for the drawn sensor.
      - none
-     - Not taken, as in the plan. The analog configuration comes with the
-       drawn core.
+     - Not taken, as in the architecture, Section 7. The analog
+       configuration comes with the drawn core.
      - pending: the drawn core.
    * - 13
      - The Cdac bottom plates' P1 level was undefined, yet it alone sets

@@ -58,12 +58,12 @@ slow_cold (pending as well).
 2.1 Sensor span against the planned Cs / Cdac
 ---------------------------------------------
 
-The plan sized Cs / Cdac = 3.4 for a sensor span of 0.25 V. The ported cell
-spans 0.115 to 0.735 V over the three corners and the temperature range, so
-a ratio of 3.4 would drive u far beyond 0.7 and the loop out of its stable
-range. Cs / Cdac is 1.25 (Cs1 0.75 pF, Cdac1 0.6 pF, Ci1 3.0 pF), which
-maps the span to densities between about 0.15 and 0.85 with VREFX at
-0.45 V.
+The architecture (Section 4) sized Cs / Cdac = 3.4 for a sensor span of 0.25
+V. The ported cell spans 0.115 to 0.735 V over the three corners and the
+temperature range, so a ratio of 3.4 would drive u far beyond 0.7 and the
+loop out of its stable range. Cs / Cdac is 1.25 (Cs1 0.75 pF, Cdac1 0.6 pF,
+Ci1 3.0 pF), which maps the span to densities between about 0.15 and 0.85
+with VREFX at 0.45 V.
 
 2.2 Whole-IP transient stops with 'timestep too small'
 ------------------------------------------------------
@@ -120,8 +120,8 @@ The 1 ms ramp of the start-up bench stopped with 'timestep too small' near
 0.8 ms of the ramp at slow_cold and fast_hot. A maximum step
 of 50 ns on that ramp lets both corners finish.
 
-3. Blocks built from briefs
-===========================
+3. Blocks of the first cut
+==========================
 
 3.1 Folded-cascode OTA
 ----------------------

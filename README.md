@@ -90,19 +90,21 @@ The project's own rows are listed below, from the same run.
 | Integrator 1 density shift at the corners | at most 0.02 | 1.7e-5 (fast_hot) | met |
 | OTA1 and OTA2 input common mode | 0.25 to 0.35 V | 0.303 to 0.311 V | met |
 | Density corrected by integrator 1's final state | at most 0.005 | 0.0001 (typ), 0.0008 (slow_cold), 0.0093 (fast_hot) | missed at fast_hot |
-| CPU time of the whole-IP run | at most 480 s | 1431 s (typ), 1389 s (slow_cold), 1371 s (fast_hot) | missed |
+| CPU time of the whole-IP run | at most 480 s | 1807 s (typ), 1788 s (slow_cold), 1797 s (fast_hot) | missed |
 
-The whole-IP run at typ gives VSENS = 0.474 V, a density of 0.5273
-against a prediction of 0.5248, and swings of 0.160 V and 0.082 V a side on
+The whole-IP run at typ gives VSENS = 0.474 V, a density of 0.5273 against a
+prediction of 0.5248, and swings of 0.160 V and 0.082 V a side on
 integrators 1 and 2. The CPU time is that of one ngspice thread for the
 whole IP, a 9-cycle run that finds a cycle with D = 1 and the measured run
 of 265 cycles, which asserts RST in that cycle and releases it before the
 256-cycle window, measured while the other benches of the run share the
-eight cores. At fast_hot most of the density error comes from the load that
-the sampler puts on VSENS (design failures, Section 2.3). The stretch rows
-are missed: the supply shift is 1.52 C against 1.0 C, and PSRR at 1 MHz is
-34.9 dB at slow_cold against 40 dB. Every open item, with its reason, is in
-signoff/pending, which `make test` prints.
+eight cores. The same runs took 1371 to 1582 s in two earlier CI runs of the
+same circuits, and the whole CI run took 29 to 38 minutes on 8 cores against
+the 30 minutes that it aims at. At fast_hot most of the density error comes
+from the load that the sampler puts on VSENS (design failures, Section 2.3).
+The stretch rows are missed: the supply shift is 1.52 C against 1.0 C, and
+PSRR at 1 MHz is 34.9 dB at slow_cold against 40 dB. Every open item, with
+its reason, is in signoff/pending, which `make test` prints.
 
 ## 3. Use
 
