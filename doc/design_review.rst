@@ -45,7 +45,8 @@ part is not built yet names the pending row that will carry it.
      - ts_clkgen releases RSTI at a CLK rising edge through two flip-flops
        and suppresses the first comparator clock.
      - row clkgen_reset (release_in_p1, first_ck_suppressed and
-       first_dac_is_dn counted in reset_errors) at every corner; the model agreement row is pending with the model.
+       first_dac_is_dn counted in reset_errors) at every corner. The
+       model agreement row is pending with the model.
    * - 4
      - Shorted Ci parks the OTA inputs at 0.55 V, where the pMOS pair has
        no tail headroom at slow_cold.
