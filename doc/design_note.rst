@@ -72,7 +72,7 @@ port therefore makes the following changes.
   kit, and M1 needs a threshold below M4's for the loop to have a solution.
 * The pMOS mirror is 4 um long for output resistance.
 * MC cascodes M1, because M1's drain otherwise follows PB and VDD. Without MC
-  the supply shift was 4.6 C (see the design failures).
+  the supply shift was 4.6 C (schematic, see the design failures).
 * A start-up branch (M8, MS3 and a weak pull-down) is added. The paper has
   none, but the cell has a stable state with no current.
 * VSENS carries a 5 pF cap_cmim filter. It sets the rejection near 1 MHz and
@@ -83,8 +83,9 @@ port therefore makes the following changes.
 
 The sizes below were found by a search over the widths, lengths and mirror
 ratios that held VSENS between 0.12 and 0.74 V at all three corners while
-keeping the supply shift under 1.5 C. Nonlinearity stayed between 4.3 and
-6 C over every point searched, so the present sizes are a first cut.
+keeping the supply shift under 1.5 C. Nonlinearity stayed between 4.3 and 6
+C over every point searched (DC sweeps of the cell alone, schematic), so the
+present sizes are a first cut.
 
 .. list-table:: Device sizes of ts_sensor
    :header-rows: 1

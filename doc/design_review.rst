@@ -60,7 +60,7 @@ part is not built yet names the pending row that will carry it.
        (2 VDAC), and corner runs never see it.
      - medium
      - OTA1's pair is 36 um by 1 um in six fingers (1.1 mV rms from a
-       30-sample run of ota_ac).
+       30-sample run of ota_ac made while sizing the pair, schematic).
      - row integrator1_mismatch (30 samples).
    * - 6
      - One sinc3 word from reset is not the density.
@@ -72,7 +72,8 @@ part is not built yet names the pending row that will carry it.
      - Supply rejection target below the slope floor.
      - medium
      - The sensor slope is -2.25 to -2.45 mV/K, and M1 is cascoded. The
-       shift is 1.1 to 1.5 C at the corners.
+       shift is 1.1 to 1.5 C at the corners (CI run of 2026-12-25,
+       schematic).
      - rows supply_shift and supply_shift_mismatch.
    * - 8
      - The sensor's lower-supply case: slow_cold at 1.08 V.
@@ -86,13 +87,13 @@ part is not built yet names the pending row that will carry it.
      - OTA gain target without margin for fast_hot.
      - medium
      - Gain-boosted folded cascode, 81.6 dB at typical and 76.1 dB at
-       fast_hot.
+       fast_hot (ota_ac in the CI run of 2026-12-25, schematic).
      - rows ota1_gain and ota2_gain at every corner.
    * - 10
      - Comparator below threshold at slow_cold.
      - medium
      - nMOS pair 0.5 um long (threshold about 0.32 V). 1.6 ns for 1 mV at
-       slow_cold.
+       slow_cold (comparator bench in the CI run of 2026-12-25, schematic).
      - row comparator_resolve of the project's configuration, at every
        corner.
    * - 11

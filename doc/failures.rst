@@ -19,8 +19,9 @@ pending row.
 The first rebuilt cell had M1's drain directly on PB. PB follows VDD through
 the pMOS diode, so M1's drain moved with the supply, and its output
 conductance moved the loop's operating point. The supply shift was 4.6 C
-over 1.08 to 1.32 V. MC now cascodes M1 with its gate on N0, and the shift
-is 1.1 to 1.5 C at the three corners.
+over 1.08 to 1.32 V (sensor_supply at typ, schematic). MC now cascodes M1
+with its gate on N0, and the shift is 1.1 to 1.5 C at the three corners (CI
+run of 2026-12-25, schematic).
 
 1.2 M7 in triode at slow_cold
 -----------------------------
@@ -42,15 +43,16 @@ the running state.
 1.4 Nonlinearity above its limit (open)
 ---------------------------------------
 
-The rebuilt cell's nonlinearity after the two-point trim is 5.1 to 5.3 C
-against the specification's 2.0 C. Three attempts were recorded: a grid over
-the lengths of M3 and M4 in an earlier arrangement of the stack, a random
-search of 500 points over widths, lengths and mirror ratios of the present
-cell (best 4.3 C, which broke the VSENS range at fast_hot), and a local
+The rebuilt cell's nonlinearity after the two-point trim is 5.1 to 5.3 C (CI
+run of 2026-12-25, schematic) against the specification's 2.0 C. Three
+attempts were recorded: a grid over the lengths of M3 and M4 in an earlier
+arrangement of the stack, a random search of 500 points over widths, lengths
+and mirror ratios of the present cell (best 4.3 C from DC sweeps of the cell
+alone, schematic, which broke the VSENS range at fast_hot), and a local
 search with a scan of M3's width. None reached the limit while VSENS stayed
 within its range at every corner. The row stays in signoff/pending with the
-best figure, and the cascode MC also stays 33 mV inside triode at
-slow_cold (pending as well).
+best figure, and the cascode MC also stays 33 mV inside triode at slow_cold
+(pending as well).
 
 2. Modulator
 ============
