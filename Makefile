@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit signoff pending clean
+.PHONY: all run test unit rules signoff pending clean
 
 all:
 	$(PYTHON) -c "import numpy"
@@ -21,6 +21,10 @@ test: all unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-line spacing of the drawn sensor core
+rules:
+	$(PYTHON) layout/rules.py build/layout/ts_sensor.gds ts_sensor
 
 pending:
 	@echo "Open items (signoff/pending):"
