@@ -19,7 +19,8 @@ CASES = sorted((ROOT / "tests" / "cases").glob("*.json"))
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 VIOLATION = re.compile(r"^(LU\.b|M[1-5]\.[ef]|TM2\.bR) +\S")
 
-# Kept apart from the script's own table, so that a wrong number there fails
+# Layer Table of the SG13G2 Layout Rules (Section 2), kept apart from the
+# script's copy so that a wrong number there fails
 LAYERS = {
     "Activ":       (1, 0),
     "Cont":        (6, 0),
