@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GDS     := build/layout/ts_sensor.gds
 
-.PHONY: all run layout plots crossings test unit pending signoff clean
+.PHONY: all run layout plots crossings test unit rules pending signoff clean
 
 all: layout
 	$(PYTHON) -c "import numpy"
@@ -50,10 +50,14 @@ crossings: layout
 	  cat build/crossings/spec/values.csv; echo; cat build/crossings.log; echo '```'; } > doc/crossings.md
 
 # Measurement tests, then every configuration whole
-test: all unit pending signoff
+test: all unit rules pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-line spacing of the drawn sensor core
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS) ts_sensor
 
 pending:
 	@echo "Open items (signoff/pending):"
