@@ -4,6 +4,7 @@
 # Run as: klayout -zz -r layout/ts_sensor.py -rd netlist=ip/ts_sensor.sp
 #         -rd gds=build/layout/ts_sensor.gds   (KLAYOUT_PATH on the kit)
 
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -14,24 +15,27 @@ NETLIST = Path(globals().get("netlist", "ip/ts_sensor.sp"))
 GDS = Path(globals().get("gds", "build/layout/ts_sensor.gds"))
 PNG = globals().get("png")
 TOP = "ts_sensor"
+SERIAL = itertools.count()
 
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-# Each row lists its units from left to right. "M0/2" is one of two equal
-# parts of M0. "dummy" is a unit of the neighbouring device's size with
-# every terminal on the rail. Groups with a common centroid read ABBA.
+# Bands from the bottom, each an nMOS row under a channel and a pMOS row
+# over it. Each row lists its units from left to right. "M0/2" is one of
+# two equal parallel parts of M0, "RB/4" one of four series segments of RB.
+# "dummy" is one finger of the neighbouring device with every terminal on
+# the rail. Groups with a common centroid read ABBA.
 
-NMOS_ROW = [
-    "dummy", "M0/2", "M1/2", "M1/2", "M0/2", "dummy",
-    "dummy", "M4/2", "M3/2", "M3/2", "M4/2", "dummy",
-    "MC", "MW1", "MW2", "MW3", "MW4",
+FLOORPLAN = [
+    (["dummy", "M0/2", "M1/2", "M1/2", "M0/2", "dummy",
+      "dummy", "M4/2", "M3/2", "M3/2", "M4/2", "dummy",
+      "MC"],
+     ["dummy", "M7/2", "M5/2", "M6/2", "M6/2", "M5/2", "M7/2", "dummy"]),
+    (["dummy", "MBN2/2", "MBN1", "MBN2/2", "dummy",
+      "MBN1C", "MBN2C", "MBSN", "MBSI", "RB/4", "RB/4", "RB/4", "RB/4"],
+     ["dummy", "MBO/2", "MBP1", "MBP2", "MBO/2", "dummy", "MBSP"]),
 ]
-PMOS_ROW = [
-    "dummy", "M7/2", "M5/2", "M6/2", "M8", "M6/2", "M5/2", "M7/2", "dummy",
-    "MS3",
-]
-CAPS = ["CSU", "CF"]
+CAPS = ["CF/2", "CF/2", "CPB", "CBP"]
 
 # ----------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -228,57 +232,64 @@ class Unit:
 
 
 # ----------------------------------------------------------------------------
-# Rows, rings and channel
+# Rows, rings and channels
 # ----------------------------------------------------------------------------
 
-def split(devices, order):
-    # One unit entry for each name in a row, with its device and size
+def units_of(layout, devices, order, placed):
+    # Units of one row, left to right, each with its device part and nets
     units = []
     for position, entry in enumerate(order):
         if entry == "dummy":
             before = order[position - 1] if position > 0 else "dummy"
             neighbour = before if before != "dummy" else order[position + 1]
-            units.append(("dummy", neighbour))
-            continue
-        name, _, parts = entry.partition("/")
-        units.append((name, int(parts or 1)))
-    result = []
-    for name, detail in units:
-        if name == "dummy":
-            base, _, parts = detail.partition("/")
-            device = part_of(devices[base], int(parts or 1))
-            rail = "VSS" if device["model"].endswith("nmos") else "VDD"
-            result.append((f"dummy_{rail}_{len(result)}", device, [rail] * 4))
+            source = part_of(devices, neighbour, 0)[0]
+            params = {"w": source["params"]["w"] / source["params"].get("ng", 1), "l": source["params"]["l"], "ng": 1}
+            rail = "VSS" if source["model"].endswith("nmos") else "VDD"
+            device, nets = {"model": source["model"], "params": params}, [rail] * 4
         else:
-            device = part_of(devices[name], detail)
-            result.append((f"{name}_{len(result)}", device, devices[name]["nets"]))
-    return result
+            name = entry.partition("/")[0]
+            placed[name] = placed.get(name, 0) + 1
+            device, nets = part_of(devices, entry, placed[name] - 1)
+        units.append(Unit(layout, f"{entry.replace('/', '_of')}_{next(SERIAL)}", device, nets))
+    return units
 
 
-def part_of(device, parts):
-    params = dict(device["params"])
+def part_of(devices, entry, index):
+    # "M0/2" is one of two equal parallel parts of M0; "RB/4" is segment
+    # index of four equal series parts of RB
+    name, _, parts = entry.partition("/")
+    if name not in devices:
+        raise ValueError(f"{NETLIST}: no device {name} for the floorplan")
+    device, parts = devices[name], int(parts or 1)
+    params, nets = dict(device["params"]), list(device["nets"])
+    if device["model"] == "cap_cmim":
+        scale = parts ** -0.5
+        params["w"], params["l"] = round(params["w"] * scale, 8), round(params["l"] * scale, 8)
+        return {"model": "cap_cmim", "params": params}, nets
+    if device["model"] == "rppd":
+        params["l"] /= parts
+        chain = [nets[0]] + [f"{name}_{k}" for k in range(1, parts)] + [nets[1]]
+        return {"model": "rppd", "params": params}, [chain[index], chain[index + 1], nets[2]]
     fingers = int(params.get("ng", 1))
-    if parts > 1:
-        if fingers % parts and fingers > 1:
-            raise ValueError(f"ng = {fingers} does not split into {parts} equal parts")
-        params["w"] /= parts
-        params["ng"] = max(1, fingers // parts)
-    return {"model": device["model"], "params": params}
+    if fingers % parts:
+        raise ValueError(f"{name}: ng = {fingers} does not split into {parts} equal parts")
+    params["w"] /= parts
+    params["ng"] = fingers // parts
+    return {"model": device["model"], "params": params}, nets
 
 
-def place_row(layout, top, units, x0, y_edge, flip):
+def place_row(top, units, y_edge, flip):
     # Units sit edge to edge; the channel side of every unit lines up at y_edge
-    placed, x, box = [], x0, db.Box()
-    for name, device, nets in units:
-        unit = Unit(layout, name, device, nets)
+    pins, x, box = [], 0, db.Box()
+    for unit in units:
         y = y_edge - unit.box.top if not flip else y_edge + unit.box.top
         trans = db.Trans(db.Trans.M0 if flip else db.Trans.R0, x, y)
         box += top.insert(db.CellInstArray(unit.cell.cell_index(), trans)).bbox()
         for net, px, py, metal in unit.pins:
             point = trans * db.Point(px, py)
-            placed.append((net, point.x, point.y, metal))
+            pins.append((net, point.x, point.y, metal))
         x += unit.width
-    return placed, box
+    return pins, box
 
 
 def ring(canvas, box, kind):
@@ -289,53 +300,91 @@ def ring(canvas, box, kind):
     for layer in ("Activ", "Metal1"):
         canvas.cell.shapes(canvas.index[layer]).insert(region)
     if kind == "p":
-        canvas.cell.shapes(canvas.index["pSD"]).insert(db.Region(outer.enlarged(180, 180)) - db.Region(inner.enlarged(-180, -180)))
+        implant = db.Region(outer.enlarged(180, 180)) - db.Region(inner.enlarged(-180, -180))
+        canvas.cell.shapes(canvas.index["pSD"]).insert(implant)
+    else:
+        canvas.box("NWell", outer.left - 400, outer.bottom - 400, outer.right + 400, outer.top + 400)
+    pitch = CONT + 180
     for y in (outer.bottom + RING // 2, outer.top - RING // 2):
         canvas.contacts(outer.left + 250, outer.right - 250, y)
     for x in (outer.left + RING // 2, outer.right - RING // 2):
-        pitch = CONT + 180
-        for k in range((outer.height() - 2 * RING) // pitch):
+        for k in range((outer.height() - 2 * RING - 400) // pitch):
             canvas.pad("Cont", x, outer.bottom + RING + 200 + k * pitch, CONT)
     return outer
 
 
 def main():
     ports, devices = read_netlist(NETLIST, TOP)
+    for name, device in devices.items():
+        rail = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD", "rppd": "VSS"}.get(device["model"])
+        if rail and device["nets"][-1] != rail:
+            raise ValueError(f"{name}: bulk on {device['nets'][-1]}, the layout ties it to {rail}")
+
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
 
-    nmos = split(devices, NMOS_ROW)
-    pmos = split(devices, PMOS_ROW)
-    resistors = [(name, device, device["nets"]) for name, device in devices.items() if device["model"] == "rppd"]
+    # Units of every band, and a check that each device is drawn whole
+    placed, rows = {}, []
+    for nmos, pmos in FLOORPLAN:
+        rows.append((units_of(layout, devices, nmos, placed), units_of(layout, devices, pmos, placed)))
+    for entry in CAPS:
+        name = entry.partition("/")[0]
+        placed[name] = placed.get(name, 0) + 1
+    for entry in sum((list(n) + list(p) for n, p in FLOORPLAN), []) + CAPS:
+        name, _, parts = entry.partition("/")
+        if entry != "dummy" and placed[name] != int(parts or 1):
+            raise ValueError(f"{name}: {placed[name]} parts in the floorplan for {entry}")
+    missing = set(devices) - set(placed)
+    if missing:
+        raise ValueError(f"not in the floorplan: {' '.join(sorted(missing))}")
 
-    for name, device in devices.items():
-        rail = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD", "rppd": "VSS"}.get(device["model"])
-        if rail and device["nets"][-1] != rail:
-            raise ValueError(f"{name}: bulk on {device['nets'][-1]}, the layout ties it to {rail}")
+    # Bands from the bottom: nMOS row, channel, pMOS row
+    bands, y_edge = [], 0
+    for band, (nmos, pmos) in enumerate(rows):
+        nets = {pin[0] for unit in nmos + pmos for pin in unit.pins} | ({"VSS", "VDD"})
+        if band == 0:
+            nets |= {net for entry in CAPS for net in devices[entry.partition("/")[0]]["nets"]}
+        if bands:
+            y_edge = bands[-1]["top"] + RING_GAP + 2 * RING + 1500 + max(unit.box.height() for unit in nmos)
+        n_pins, n_box = place_row(top, nmos, y_edge, flip=False)
+        n_ring = ring(canvas, n_box, "p")
+        channel = y_edge + (len(nets) + 1) * TRACK_PITCH + 2 * (RING + RING_GAP)
+        p_pins, p_box = place_row(top, pmos, channel, flip=True)
+        p_ring = ring(canvas, p_box, "n")
+        n_pins.append(("VSS", n_ring.left + RING // 2, n_ring.top - RING // 2, 1))
+        p_pins.append(("VDD", p_ring.left + RING // 2, p_ring.bottom + RING // 2, 1))
+        bands.append({"low": n_pins, "high": p_pins, "from": n_ring.top + TRACK_PITCH,
+                      "to": p_ring.bottom - TRACK_PITCH, "top": p_ring.top + 400, "edge": channel,
+                      "left": min(n_ring.left, p_ring.left) - 400, "right": max(n_ring.right, p_ring.right)})
 
-    # Rows around the channel: nMOS and resistors below, pMOS above
-    nets = {net for device in devices.values() for net in device["nets"]}
-    channel = (len(nets) + 1) * TRACK_PITCH + 2 * (RING + RING_GAP)
-    n_pins, n_box = place_row(layout, top, nmos + resistors, 0, 0, flip=False)
-    p_pins, p_box = place_row(layout, top, pmos, 0, channel, flip=True)
+    # Capacitors beside the bands, their pins facing the first channel
+    x = max(band["right"] for band in bands) + 3000
+    for entry in CAPS:
+        pins, x = place_cap(canvas, part_of(devices, entry, 0)[0], devices[entry.partition("/")[0]]["nets"],
+                            x, bands[0]["edge"])
+        bands[0]["high"] += pins
 
-    n_ring = ring(canvas, n_box, "p")
-    p_ring = ring(canvas, p_box, "n")
-    canvas.box("NWell", p_ring.left - 400, p_ring.bottom - 400, p_ring.right + 400, p_ring.top + 400)
-    n_pins.append(("VSS", n_ring.left + RING // 2, n_ring.top - RING // 2, 1))
-    p_pins.append(("VDD", p_ring.left + RING // 2, p_ring.bottom + RING // 2, 1))
+    # Nets that reach more than one band rise in columns left of the bands
+    shared = sorted(net for net in {p[0] for band in bands for p in band["low"] + band["high"]}
+                    if sum(any(p[0] == net for p in band["low"] + band["high"]) for band in bands) > 1)
+    left = min(band["left"] for band in bands)
+    column = {net: left - 1000 - k * SLOT for k, net in enumerate(shared)}
+    levels = {}
+    for band_index, band in enumerate(bands):
+        feeds = {net: x for net, x in column.items()
+                 if any(p[0] == net for p in band["low"] + band["high"])}
+        tracks = route(canvas, band["low"], band["high"], band["from"], band["to"], feeds,
+                       ports if band_index == 0 else ())
+        for net in feeds:
+            levels.setdefault(net, []).append(tracks[net])
+    for net, x in column.items():
+        canvas.box("Metal3", x - STUB // 2, min(levels[net]), x + STUB // 2, max(levels[net]))
 
-    # Capacitors beside the pMOS row, their pins facing the channel
-    x = max(n_ring.right, p_ring.right) + 3000
-    for name in CAPS:
-        pins, x = place_cap(canvas, devices[name], x, channel)
-        p_pins += pins
-
-    route(canvas, n_pins, p_pins, n_ring.top + TRACK_PITCH, p_ring.bottom - TRACK_PITCH, ports)
-    print(f"{TOP}: {len(devices)} devices, {len(nmos) + len(pmos) + len(resistors)} units")
+    units = sum(len(nmos) + len(pmos) for nmos, pmos in rows)
+    print(f"{TOP}: {len(devices)} devices, {units} units in {len(bands)} bands")
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     if PNG:
@@ -355,7 +404,7 @@ def picture(box):
     view.save_image(PNG, width, int(width * box.height() / box.width()) + 40)
 
 
-def place_cap(canvas, device, x, y):
+def place_cap(canvas, device, nets, x, y):
     # MIM with its bottom plate (Metal5) and top plate (TopMetal1) brought out
     # as Metal5 pins on the channel side
     params = device["params"]
@@ -380,15 +429,16 @@ def place_cap(canvas, device, x, y):
     # Bottom plate: its own Metal5, down to the channel edge
     x_plate = plate.left + 500
     canvas.box("Metal5", x_plate - STUB // 2, y, x_plate + STUB // 2, plate.bottom)
-    top_net, bottom_net = device["nets"]
+    top_net, bottom_net = nets
     return [(top_net, x_island, y, 5), (bottom_net, x_plate, y, 5)], plate.right + 3000
 
 
-def route(canvas, low_pins, high_pins, y_low, y_high, ports):
+def route(canvas, low_pins, high_pins, y_low, y_high, feeds, ports):
     # One Metal4 track a net span, packed left edge first; Metal3 stubs from
-    # below and Metal5 stubs from above, so the two sides never meet
+    # below and Metal5 stubs from above, so the two sides never meet. Feeds
+    # are Metal3 columns that join the same net in other channels.
     spans = {}
-    for net, x, y, metal in low_pins + high_pins:
+    for net, x in [(pin[0], pin[1]) for pin in low_pins + high_pins] + list(feeds.items()):
         left, right = spans.get(net, (x, x))
         spans[net] = (min(left, x), max(right, x))
     tracks = []
@@ -422,6 +472,9 @@ def route(canvas, low_pins, high_pins, y_low, y_high, ports):
             canvas.via(metal, 5, x, y)
         canvas.box("Metal5", x - STUB // 2, y_of[net], x + STUB // 2, y)
         canvas.via(4, 5, x, y_of[net])
+    for net, x in feeds.items():
+        canvas.via(3, 4, x, y_of[net])
+    return y_of
 
 try:
     main()
