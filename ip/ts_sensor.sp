@@ -1,56 +1,79 @@
 * ============================================================================
-* ts_sensor.sp   Four-transistor threshold-voltage temperature sensor
+* ts_sensor.sp   Threshold-voltage temperature sensor with curvature correction
 * ============================================================================
 * M4 sets node A one threshold above ground. M1, long and so of lower
 * threshold, turns the difference of the two thresholds into the loop
 * current, and the pMOS mirror M5 to M7 returns that current to the stack
 * M3 over M4 and to M0, in place of an error amplifier. VSENS = VGS3 + VGS4
-* falls with temperature. The cell has a second, dead state with no current,
-* which the start-up branch leaves.
+* falls with temperature.
+*
+* The beta multiplier MB* adds a PTAT current to the stack through MBO,
+* which cancels most of the curvature of VSENS. Its cascode level BC also
+* biases MC, so the cell has no dead state of its own while the branch
+* runs: the branch start-up starts both loops.
 
 .subckt ts_sensor VDD VSS VSENS
 
 * ----------------------------------------------------------------------------
 * Mirror
 * ----------------------------------------------------------------------------
-XM5   PB   PB   VDD  VDD  sg13_lv_pmos w=25u l=4u     $ reference diode; L = 4 um for output resistance
-XM6   VSENS PB  VDD  VDD  sg13_lv_pmos w=16u l=4u     $ 0.64 of I1 into the stack
-XM7   N0   PB   VDD  VDD  sg13_lv_pmos w=12.5u l=4u   $ 0.5 of I1 into M0
+* One unit is a 10 / 8 um finger: wide enough to keep PB high at slow_cold,
+* long for output resistance.
+XM5    PB    PB    VDD  VDD  sg13_lv_pmos w=160u  l=8u    ng=16  $ 16 units, reference diode
+XM6    VSENS PB    VDD  VDD  sg13_lv_pmos w=100u  l=8u    ng=10  $ 10 units, 0.625 of I1 into the stack
+XM7    N0    PB    VDD  VDD  sg13_lv_pmos w=80u   l=8u    ng=8   $ 8 units, 0.5 of I1 into M0
 
 * ----------------------------------------------------------------------------
 * Threshold cell
 * ----------------------------------------------------------------------------
-XM1   D1   A    VSS  VSS  sg13_lv_nmos w=20u l=10u    $ narrow for its length, low threshold, saturated
-XMC   PB   N0   D1   VSS  sg13_lv_nmos w=10u l=1u     $ cascode: holds D1 while PB follows VDD
-XM0   N0   N0   A    VSS  sg13_lv_nmos w=30u l=10u    $ saturated; low VGS keeps M7 and the cascode in saturation
-XM4   A    A    VSS  VSS  sg13_lv_nmos w=9.4u l=0.65u $ wide, near threshold, higher threshold than M1
-XM3   VSENS VSENS A  VSS  sg13_lv_nmos w=32u l=0.5u   $ wide, near threshold; lifts the slope to 2.3 mV/K
+XM1    D1    A     VSS  VSS  sg13_lv_nmos w=40u   l=10u   ng=8   $ long, low threshold; 8 units of 5 / 10 um
+XMC    PB    BC    D1   VSS  sg13_lv_nmos w=20u   l=1u    ng=4   $ cascode: holds D1 while PB follows VDD
+XM0    N0    N0    A    VSS  sg13_lv_nmos w=60u   l=10u   ng=12  $ 12 units of M1's finger
+XM4    A     A     VSS  VSS  sg13_lv_nmos w=18.8u l=0.65u ng=4   $ near threshold; 4 units of 4.7 / 0.65 um
+XM3    VSENS VSENS A    VSS  sg13_lv_nmos w=56.4u l=0.65u ng=12  $ 12 units of M4's finger; sets the slope
 
 * ----------------------------------------------------------------------------
-* Start-up
+* Curvature correction
 * ----------------------------------------------------------------------------
-* M8 copies the cell current into SU against a weak pull-down of 0.2 uA.
-* With no cell current SU sits at VSS and MS3 feeds the stack. Once the cell
-* conducts, SU rises to VDD and MS3 is off.
-XM8   SU   PB   VDD  VDD  sg13_lv_pmos w=8u l=4u      $ 0.3 of I1, well above the pull-down
-XMS3  VSENS SU  VDD  VDD  sg13_lv_pmos w=0.3u l=2u    $ long: small leakage into VSENS when off
-XMW1  SU   VDD  W1   VSS  sg13_lv_nmos w=0.15u l=10u  $ four in series: 40 um of weak pull-down
-XMW2  W1   VDD  W2   VSS  sg13_lv_nmos w=0.15u l=10u
-XMW3  W2   VDD  W3   VSS  sg13_lv_nmos w=0.15u l=10u
-XMW4  W3   VDD  VSS  VSS  sg13_lv_nmos w=0.15u l=10u
-XCSU  SU   VDD  cap_cmim w=5.8u l=5.8u              $ 50 fF: SU follows VDD steps, MS3 stays off
+* Weak-inversion beta multiplier, K = 8, 1.3 to 3.0 uA a branch over the
+* corners and -40 to 125 C. The cascodes hold BX near the level of BN, so
+* the current does not follow VDD.
+XMBN1  BN    BN    VSS  VSS  sg13_lv_nmos w=8u    l=4u    ng=4   $ 4 units of 2 / 4 um
+XMBN1C BC    BC    BN   VSS  sg13_lv_nmos w=4u    l=1u    ng=1   $ sets BC, the cascode and MC gate level
+XMBN2  BX    BN    BR   VSS  sg13_lv_nmos w=64u   l=4u    ng=32  $ 32 units: K = 8
+XMBN2C BP    BC    BX   VSS  sg13_lv_nmos w=16u   l=1u    ng=4   $ 4 units of MBN1C's finger
+XRB    BR    VSS   VSS  rppd w=0.5u l=79u b=0                    $ 41 kOhm: 1.9 uA a branch at 27 C
+XMBP1  BP    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4   $ 4 units of 4 / 8 um, weak inversion
+XMBP2  BC    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4
+XMBO   VSENS BP    VDD  VDD  sg13_lv_pmos w=32u   l=8u    ng=8   $ 8 units: 2 x the branch into VSENS, VDSAT 0.13 V
 
 * ----------------------------------------------------------------------------
-* Output filter
+* Start-up of the correction branch
 * ----------------------------------------------------------------------------
-XCF   VSENS VSS cap_cmim w=57.7u l=57.7u              $ 5 pF: rejection at 1 MHz, absorbs the Cs kick
+* With the branch off, BN sits at VSS, MBSN is off and MBSP pulls BS to
+* VDD, so MBSI draws current from BP into BC. Once the branch runs, MBSN
+* can sink half a branch current against the 0.1 to 0.4 uA of MBSP, BS
+* falls below 25 mV and MBSI is off.
+XMBSP  BS    VSS   VDD  VDD  sg13_lv_pmos w=0.3u  l=50u          $ weak pull-up
+XMBSN  BS    BN    VSS  VSS  sg13_lv_nmos w=4u    l=4u    ng=2   $ 2 units of MBN1's finger
+XMBSI  BP    BS    BC   VSS  sg13_lv_nmos w=1u    l=1u           $ injector
+
+* ----------------------------------------------------------------------------
+* Output filter and gate decoupling
+* ----------------------------------------------------------------------------
+XCF    VSENS VSS   cap_cmim w=81.6u l=81.6u                      $ 10 pF: rejection near 1 MHz
+XCPB   PB    VDD   cap_cmim w=31.6u l=31.6u                      $ 1.5 pF: PB follows VDD ripple
+XCBP   BP    VDD   cap_cmim w=31.6u l=31.6u                      $ 1.5 pF: BP follows VDD ripple
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated
 * ----------------------------------------------------------------------------
-CWPB  PB   VSS  10f
-CWA   A    VSS  5f
-CWN0  N0   VSS  5f
-CWVS  VSENS VSS 10f
+CWPB   PB    VSS   20f
+CWA    A     VSS   10f
+CWN0   N0    VSS   5f
+CWVS   VSENS VSS   20f
+CWBP   BP    VSS   10f
+CWBC   BC    VSS   10f
+CWBN   BN    VSS   10f
 
 .ends ts_sensor

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import density, offset, psrr, startup, supply, trim
+from measure import density, margin, offset, psrr, startup, supply, trim
 from measure.data import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -330,72 +330,231 @@ def test_psrr_rejects_bad_sweep(tmp_path, capsys, frequency, gain, message):
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
-# Piecewise-linear records, so every band entry is exact.
+# Piecewise-linear records, so every band entry is exact. The operating
+# point puts vsens at 0.5 V, where both records end unless told otherwise.
 
-def startup_file(path, stop, vsens, ibias, icore):
-    corners = [point[0] for points in (vsens, ibias, icore) for point in points]
+def startup_file(path, stop, vsens, ibias, icore, ibranch):
+    corners = [point[0] for points in (vsens, ibias, icore, ibranch) for point in points]
     time = time_grid(stop / 1000, stop, corners)
-    return write_table(path, ["time", "vsens", "ibias", "icore"],
-                       time, pwl(time, vsens), pwl(time, ibias), pwl(time, icore))
+    return write_table(path, ["time", "vsens", "ibias", "icore", "ibranch"],
+                       time, pwl(time, vsens), pwl(time, ibias), pwl(time, icore), pwl(time, ibranch))
 
 
-def fast_file(path, ibias_final=5e-6, vsens_glitch=False):
-    vsens = [(0, 0), (4e-6, 0.5), (10e-6, 0.5)]
+def fast_file(path, ibias_final=5e-6, vsens_glitch=False, vsens_final=0.5, ibranch_final=6e-6):
+    vsens = [(0, 0), (4e-6, vsens_final), (10e-6, vsens_final)]
     if vsens_glitch:
         vsens = [(0, 0), (4e-6, 0.5), (7.9e-6, 0.5), (8e-6, 0.48), (8.1e-6, 0.5), (10e-6, 0.5)]
     ibias = [(0, 0), (0.5e-6, 0), (1e-6, 1.2 * ibias_final), (6e-6, ibias_final), (10e-6, ibias_final)]
     icore = [(0, 0), (2e-6, 10e-6), (10e-6, 10e-6)]
-    return startup_file(path, 10e-6, vsens, ibias, icore)
+    ibranch = [(0, 0), (3e-6, ibranch_final), (10e-6, ibranch_final)]
+    return startup_file(path, 10e-6, vsens, ibias, icore, ibranch)
 
 
-def slow_file(path, ibias_final=4e-6):
-    vsens = [(0, 0), (130e-6, 0.5), (150e-6, 0.5)]
+def slow_file(path, ibias_final=4e-6, vsens_final=0.5, ibranch_final=7e-6):
+    vsens = [(0, 0), (130e-6, vsens_final), (150e-6, vsens_final)]
     ibias = [(0, 0), (100e-6, ibias_final), (150e-6, ibias_final)]
     icore = [(0, 0), (110e-6, 8e-6), (150e-6, 8e-6)]
-    return startup_file(path, 150e-6, vsens, ibias, icore)
+    ibranch = [(0, 0), (120e-6, ibranch_final), (150e-6, ibranch_final)]
+    return startup_file(path, 150e-6, vsens, ibias, icore, ibranch)
+
+
+def op_file(path, vsens=0.5):
+    path.write_text(f" v(vdda)  vsens\n 1.2  {vsens!r}\n")
+    return path
+
+
+def startup_args(tmp_path, fast=None, slow=None, op=None, fast_end=1e-6, slow_end=100e-6):
+    return ["--fast", fast or fast_file(tmp_path / "fast.dat"), "--fast-ramp-end", fast_end,
+            "--slow", slow or slow_file(tmp_path / "slow.dat"), "--slow-ramp-end", slow_end,
+            "--op", op or op_file(tmp_path / "op.dat")]
 
 
 def test_startup_settling(tmp_path, capsys):
-    values = run_main(startup, capsys, "--fast", fast_file(tmp_path / "fast.dat"), "--fast-ramp-end", 1e-6,
-                      "--slow", slow_file(tmp_path / "slow.dat"), "--slow-ramp-end", 100e-6)
+    values = run_main(startup, capsys, *startup_args(tmp_path))
 
     # ibias overshoots to 6 uA and enters 5.05 uA at 5.75 us
     assert values["settle_fast_us"] == approx(4.75)
     # vsens enters 0.495 V at 128.7 us
     assert values["settle_slow_us"] == approx(28.7)
     assert values["least_current_ua"] == approx(4.0)
+    assert values["branch_current_ua"] == approx(6.0)
+    assert values["vsens_op_v"] == approx(0.5)
+    assert values["vsens_error_mv"] == approx(0.0)
 
 
 def test_startup_least_current_in_fast_file(tmp_path, capsys):
-    values = run_main(startup, capsys, "--fast", fast_file(tmp_path / "fast.dat", ibias_final=3e-6),
-                      "--fast-ramp-end", 1e-6, "--slow", slow_file(tmp_path / "slow.dat"), "--slow-ramp-end", 100e-6)
+    fast = fast_file(tmp_path / "fast.dat", ibias_final=3e-6)
+    values = run_main(startup, capsys, *startup_args(tmp_path, fast=fast))
     assert values["least_current_ua"] == approx(3.0)
+
+
+@pytest.mark.parametrize("fast_branch, slow_branch", [(1.5e-6, 2.5e-6), (2.5e-6, 1.5e-6)])
+def test_startup_counts_branch_current(tmp_path, capsys, fast_branch, slow_branch):
+    fast = fast_file(tmp_path / "fast.dat", ibranch_final=fast_branch)
+    slow = slow_file(tmp_path / "slow.dat", ibranch_final=slow_branch)
+    values = run_main(startup, capsys, *startup_args(tmp_path, fast=fast, slow=slow))
+    assert values["least_current_ua"] == approx(1.5)
+    assert values["branch_current_ua"] == approx(1.5)
+
+
+@pytest.mark.parametrize("fast_final, slow_final, error", [(0.503, 0.4995, 3.0), (0.4995, 0.503, 3.0),
+                                                            (0.46, 0.5, 40.0), (0.5, 0.54, 40.0)])
+def test_startup_vsens_against_operating_point(tmp_path, capsys, fast_final, slow_final, error):
+    fast = fast_file(tmp_path / "fast.dat", vsens_final=fast_final)
+    slow = slow_file(tmp_path / "slow.dat", vsens_final=slow_final)
+    values = run_main(startup, capsys, *startup_args(tmp_path, fast=fast, slow=slow))
+    assert values["vsens_error_mv"] == approx(error)
+
+
+def test_startup_dead_branch_prints_its_current(tmp_path, capsys):
+    # A branch that never started must fail the current row, not stop the measurement
+    fast = fast_file(tmp_path / "fast.dat", ibranch_final=0.0)
+    slow = slow_file(tmp_path / "slow.dat", ibranch_final=-2e-12)
+    values = run_main(startup, capsys, *startup_args(tmp_path, fast=fast, slow=slow))
+    assert values["least_current_ua"] == approx(-2e-6)
+    assert values["branch_current_ua"] == approx(-2e-6)
 
 
 def test_startup_counts_late_excursion(tmp_path, capsys):
     # The dip to 0.48 V leaves the band at 7.925 us and is back at 8.075 us
-    values = run_main(startup, capsys, "--fast", fast_file(tmp_path / "fast.dat", vsens_glitch=True),
-                      "--fast-ramp-end", 1e-6, "--slow", slow_file(tmp_path / "slow.dat"), "--slow-ramp-end", 140e-6)
+    fast = fast_file(tmp_path / "fast.dat", vsens_glitch=True)
+    values = run_main(startup, capsys, *startup_args(tmp_path, fast=fast, slow_end=140e-6))
     assert values["settle_fast_us"] == approx(7.075)
     assert values["settle_slow_us"] == 0.0
 
 
-@pytest.mark.parametrize("ibias_final, ramp_end, message", [
-    (5e-6, 8.5e-6, "record ends"),
-    (-5e-6, 1e-6, "final ibias"),
-    (0.0, 1e-6, "final ibias"),
+def test_startup_rejects_short_record(tmp_path, capsys):
+    fails(startup, capsys, *startup_args(tmp_path, fast_end=8.5e-6), match="record ends")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    (" v(vdda)  vsens\n", "data rows"),
+    (" v(vdda)  vsens\n 1.2  0.5\n 1.2  0.6\n", "exactly 1"),
+    (" v(vdda)  vsens\n 1.2  nan\n", "not a finite number"),
+    (" v(vdda)  v(vs)\n 1.2  0.5\n", "no column 'vsens'"),
 ])
-def test_startup_rejects_bad_record(tmp_path, capsys, ibias_final, ramp_end, message):
-    fails(startup, capsys, "--fast", fast_file(tmp_path / "fast.dat", ibias_final=ibias_final),
-          "--fast-ramp-end", ramp_end, "--slow", slow_file(tmp_path / "slow.dat"), "--slow-ramp-end", 100e-6,
-          match=message)
+def test_startup_rejects_bad_operating_point(tmp_path, capsys, text, message):
+    path = tmp_path / "op.dat"
+    if text is not None:
+        path.write_text(text)
+    fails(startup, capsys, *startup_args(tmp_path, op=path), match=message)
 
 
-def test_startup_needs_icore(tmp_path, capsys):
-    path = write_table(tmp_path / "slow.dat", ["time", "vsens", "ibias"], [0, 50e-6, 150e-6], [0, 0.5, 0.5],
-                       [0, 4e-6, 4e-6])
-    fails(startup, capsys, "--fast", fast_file(tmp_path / "fast.dat"), "--fast-ramp-end", 1e-6,
-          "--slow", path, "--slow-ramp-end", 100e-6, match="no column 'icore'")
+@pytest.mark.parametrize("missing", ["icore", "ibranch"])
+def test_startup_needs_every_current(tmp_path, capsys, missing):
+    names = [name for name in ("time", "vsens", "ibias", "icore", "ibranch") if name != missing]
+    columns = {"time": [0, 50e-6, 150e-6], "vsens": [0, 0.5, 0.5], "ibias": [0, 4e-6, 4e-6],
+               "icore": [0, 8e-6, 8e-6], "ibranch": [0, 6e-6, 6e-6]}
+    path = write_table(tmp_path / "slow.dat", names, *(columns[name] for name in names))
+    fails(startup, capsys, *startup_args(tmp_path, slow=path), match=f"no column '{missing}'")
+
+
+# ----------------------------------------------------------------------------
+# Saturation margins
+# ----------------------------------------------------------------------------
+# The simulated netlist stands for an extraction: renamed instances, split
+# fingers with drain and source swapped, and a dummy. Margins are |vds| less
+# vdss, so MP's worse finger gives 0.25 V and MN 0.1 V.
+
+SCHEMATIC = """* cell
+.subckt cell VDD VSS OUT
+XMP   OUT  PG   VDD  VDD  sg13_lv_pmos w=8u l=4u ng=2   $ mirror
+XMN   OUT  OUT  VSS  VSS  sg13_lv_nmos
++ w=2u l=1u
+XMS   PG   OUT  VSS  VSS  sg13_lv_nmos w=1u l=1u
+XR    PG   VSS  VSS  rppd w=0.5u l=10u b=0
+.ends cell
+"""
+
+EXTRACTED = """* extracted cell
+.subckt cell VDD VSS OUT
+X0 OUT PG VDD VDD sg13_lv_pmos w=4u l=4u
+X1 VDD PG OUT VDD sg13_lv_pmos w=4u l=4u
+X2 OUT OUT VSS VSS sg13_lv_nmos w=2u l=1u
+X3 VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u
+X4 PG OUT VSS VSS sg13_lv_nmos w=1u l=1u
+X5 PG VSS VSS rppd w=0.5u l=10u b=0
+.ends cell
+"""
+
+
+def show_block(name, vds, vdss, ids, device="nsg13_lv_nmos"):
+    return (f"n.xdut.{name}.{device}:\n    model              = xdut.{name}:sg13g2_lv_nmos_psp\n"
+            f"        vds {vds:>21}\n       vdss {vdss:>21}\n        ids {ids:>21}\n")
+
+
+def margin_files(tmp_path, netlist, blocks, schematic=SCHEMATIC):
+    (tmp_path / "cell.sp").write_text(schematic)
+    (tmp_path / "run.spice").write_text(netlist)
+    (tmp_path / "show.txt").write_text("".join(show_block(*block) for block in blocks)
+                                       + "n.xdut.x5.nr1:\n    model = xdut.x5:res_rppd\n        vds ?????????\n")
+    return ["--netlist", tmp_path / "run.spice", "--schematic", tmp_path / "cell.sp", "--cell", "cell",
+            "--instance", "xdut", "--skip", "XMS"]
+
+
+EXTRACTED_BLOCKS = [("x0", 0.45, 0.15, 2e-6), ("x1", -0.40, 0.15, 2e-6), ("x2", 0.30, 0.20, 3e-6),
+                    ("x3", 0.0, 0.05, 0.0), ("x4", 0.02, 0.10, 1e-7)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_extracted_netlist(tmp_path, capsys, order):
+    arguments = margin_files(tmp_path, EXTRACTED, EXTRACTED_BLOCKS[::order])
+    values = run_main(margin, capsys, tmp_path / "show.txt", *arguments)
+
+    assert values["margin_min_v"] == approx(0.1)
+    assert values["margin_mp_v"] == approx(0.25)
+    assert values["vds_mp_v"] == approx(0.40)
+    assert values["vdsat_mp_v"] == approx(0.15)
+    assert values["id_mp_ua"] == approx(4.0)
+    assert values["margin_mn_v"] == approx(0.1)
+    assert values["id_mn_ua"] == approx(3.0)
+    assert "margin_ms_v" not in values
+
+
+@pytest.mark.parametrize("margins, least", [((0.3, 0.12), 0.12), ((0.12, 0.3), 0.12), ((-0.05, 0.2), -0.05)])
+def test_margin_schematic_picks_least(tmp_path, capsys, margins, least):
+    netlist = SCHEMATIC
+    blocks = [("xmp", 0.2 + margins[0], 0.2, 5e-6), ("xmn", -(0.1 + margins[1]), 0.1, 5e-6), ("xms", 0.0, 0.1, 0.0)]
+    arguments = margin_files(tmp_path, netlist, blocks)
+    values = run_main(margin, capsys, tmp_path / "show.txt", *arguments)
+    assert values["margin_min_v"] == approx(least)
+    assert values["margin_mp_v"] == approx(margins[0])
+    assert values["margin_mn_v"] == approx(margins[1])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda netlist, blocks: (netlist.replace("X4 PG OUT VSS", "X4 PG VDD VSS"), blocks), "matches no device"),
+    (lambda netlist, blocks: (netlist.replace("X2 OUT OUT VSS VSS sg13_lv_nmos w=2u l=1u\n", ""),
+                              [block for block in blocks if block[0] != "x2"]), "xmn of the schematic has no"),
+    (lambda netlist, blocks: (netlist, [block for block in blocks if block[0] != "x1"]), "0 operating points"),
+    (lambda netlist, blocks: (netlist, blocks + [("x1", 0.4, 0.15, 2e-6, "nsg13_rf")]), "2 operating points"),
+    (lambda netlist, blocks: (netlist, blocks + [("x1", 0.4, 0.15, 2e-6)]), "appears twice"),
+    (lambda netlist, blocks: (netlist, [(name, "?????????", *rest) if name == "x2" else (name, vds, *rest)
+                                        for name, vds, *rest in blocks]), "no number for vds"),
+    (lambda netlist, blocks: (netlist.replace(".subckt cell", ".subckt other"), blocks), "no subcircuit cell"),
+    (lambda netlist, blocks: (netlist.replace("X0 OUT PG VDD VDD", "X0 OUT PG VDD"), blocks), "3 terminals"),
+])
+def test_margin_rejects_bad_input(tmp_path, capsys, change, message):
+    netlist, blocks = change(EXTRACTED, list(EXTRACTED_BLOCKS))
+    arguments = margin_files(tmp_path, netlist, blocks)
+    fails(margin, capsys, tmp_path / "show.txt", *arguments, match=message)
+
+
+def test_margin_rejects_ambiguous_schematic(tmp_path, capsys):
+    schematic = SCHEMATIC.replace("XMS   PG   OUT  VSS", "XMS   OUT  OUT  VSS")
+    arguments = margin_files(tmp_path, EXTRACTED, EXTRACTED_BLOCKS, schematic=schematic)
+    fails(margin, capsys, tmp_path / "show.txt", *arguments, match="cannot be told apart")
+
+
+def test_margin_rejects_unknown_skip_and_missing_files(tmp_path, capsys):
+    arguments = margin_files(tmp_path, EXTRACTED, EXTRACTED_BLOCKS)
+    fails(margin, capsys, tmp_path / "show.txt", *arguments[:-1], "XMQ", match="XMQ".lower())
+    fails(margin, capsys, tmp_path / "absent.txt", *arguments, match="cannot read")
+    (tmp_path / "show.txt").write_text("no device here\n")
+    fails(margin, capsys, tmp_path / "show.txt", *arguments, match="no device blocks")
+    arguments[1] = tmp_path / "absent.spice"
+    fails(margin, capsys, tmp_path / "absent.txt", *arguments, match="cannot read")
 
 
 # ----------------------------------------------------------------------------
