@@ -11,25 +11,44 @@ Design Note: Sensor Cell and First-Cut IP
 
 The sensor is the four-transistor threshold-voltage cell with the improved
 bias circuit of "A Low-Power Supply-Insensitive Temperature Sensor in 90nm
-CMOS Process" (Chen, Geiger, Huang), Section II.B. The copy of the paper has
-lost its figures, so the circuit of its Figure 4 was rebuilt from equations 3
-to 7, Table I and the text. The rebuilt cell is shown below.
+CMOS Process" (Chen, Geiger, Huang), Section II.B, with a PTAT current added
+to its output stack to cancel the curvature of VSENS. The copy of the paper
+has lost its figures, so the circuit of its Figure 4 was rebuilt from
+equations 3 to 7, Table I and the text. The cell is shown below.
 
 .. code-block:: text
 
         VDD ----+----------+----------+----------+
                 |          |          |          |
-               M5 (diode) M6         M7         M8 --> SU (start-up sense)
-                | PB       |          | N0
-               MC          |         M0 (diode, narrow long)
-                | D1       | VSENS    |
-               M1          M3 (diode) |
+               M5 (diode) M6         M7         MBO (gate BP, from the branch)
+                | PB       |          | N0       |
+     BC -----> MC          +----------|----------+ VSENS
+                | D1       |          |
+     A ------> M1         M3 (diode) M0 (diode)
                 |          |    A     |
         VSS ----+          +----+-----+
                                 |
                                M4 (diode)
                                 |
                                VSS
+
+The correction branch is a beta multiplier with cascodes and its own
+start-up, shown below. MBO mirrors its current into VSENS, and its cascode
+level BC also biases MC.
+
+.. code-block:: text
+
+        VDD ----+------------+------------+
+                |            |            |
+              MBP1 (diode)  MBP2         MBO --> VSENS
+                | BP         | BC
+     BC ----> MBN2C        MBN1C (diode)         start-up: MBSP pulls BS up,
+                | BX         | BN                MBSN (gate BN) pulls it down,
+     BN ----> MBN2         MBN1 (diode)          MBSI (gate BS) from BP to BC
+                | BR         |
+               RB            |
+                |            |
+        VSS ----+------------+
 
 1.1 Reconstruction
 ------------------
@@ -66,64 +85,206 @@ The paper's cell runs from 1 V in 90 nm. The sg13_lv nMOS threshold is
 short thresholds stacked under a pMOS mirror would not fit in 1.08 V. The
 port therefore makes the following changes.
 
-* M3 and M4 are 0.5 and 0.65 um long, where the threshold is about 0.27 V at
-  -40 C. VSENS stays below 0.74 V at slow_cold.
+* M3 and M4 are 0.65 um long, where the threshold is about 0.3 V at -40 C.
+  Both use the same 4.7 um finger, so they can share one common-centroid
+  group. VSENS stays below 0.74 V at slow_cold.
 * M1 and M0 are 10 um long. Long devices have the lower threshold on this
   kit, and M1 needs a threshold below M4's for the loop to have a solution.
-* The pMOS mirror is 4 um long for output resistance.
+* The pMOS mirror is 8 um long for output resistance, in 10 um fingers wide
+  enough to hold PB 0.55 V above ground at slow_cold.
 * MC cascodes M1, because M1's drain otherwise follows PB and VDD. Without MC
-  the supply shift was 4.6 C (schematic, see the design failures).
-* A start-up branch (M8, MS3 and a weak pull-down) is added. The paper has
-  none, but the cell has a stable state with no current.
-* VSENS carries a 5 pF cap_cmim filter. It sets the rejection near 1 MHz and
-  absorbs the charge that the sampler's Cs takes from VSENS once a cycle.
+  the supply shift was 4.6 C (schematic, see the design failures). Its gate
+  is on the branch's level BC.
+* Every device is split into fingers of 2 to 10 um, because the kit's model
+  does not scale single fingers wider than about 12 um (Section 1.4).
+* The correction branch (Section 1.5) adds a PTAT current to VSENS. It
+  replaces the first cut's start-up, because the cell cannot stay off while
+  the branch runs (Section 1.8).
+* VSENS carries a 10 pF cap_cmim filter, and PB and BP are decoupled to VDD
+  by 1.5 pF each (Section 1.9).
 
-1.3 Sizing
+1.3 Curvature
+-------------
+
+The first cut's VSENS was a clean parabola of -4.4 uV/K^2, 5.1 to 5.3 C
+after the two-point trim at 0 and 100 C at the three corners, with its
+largest error at -40 C, and its slope grew from -2.15 mV/K at 0 C to -2.6
+mV/K at 100 C (sensor_dc, schematic). The review of the first cut traced it
+to two terms of about equal size (Temperature Sensor IP on SG13G2:
+Architecture, Section 5.1). The kit's operating-point threshold of M1 and of
+M4 bends by about -1.6 uV/K^2. M3 and M4 run at or below threshold (VGS4 -
+Vth4 from +53 mV at -40 C to -12 mV at 125 C, typical), where VGS carries
+n UT ln(I), and the loop current falls 4.6 times over the range (M1 carries
+10.7 uA at -40 C and 2.3 uA at 125 C, typical), so the slope of that term
+grows with temperature. A search over widths, lengths and mirror ratios
+stalled at 4.3 C, because it cannot leave this mechanism. A stack current
+that rises with temperature bends the log term the other way.
+
+The mechanism was first tested with an ideal current I0 (T / 300 K) forced
+into VSENS of the first cut. The table below gives the error after the trim
+from DC sweeps of temperature at each corner (plain decks outside the
+benches, schematic). The probe is no part of the design.
+
+.. list-table:: First cut with an ideal PTAT current into VSENS (schematic)
+   :header-rows: 1
+
+   * - I0 at 300 K
+     - typ
+     - slow_cold
+     - fast_hot
+     - Slope at fast_hot
+   * - none
+     - 5.32 C
+     - 5.28 C
+     - 5.09 C
+     - -2.45 mV/K
+   * - 3 uA
+     - 0.84 C
+     - 1.66 C
+     - 0.55 C
+     - -1.67 mV/K
+   * - 5 uA
+     - 0.22 C
+     - 0.87 C
+     - 0.20 C
+     - -1.50 mV/K
+
+The slow_cold corner needs the most current and fast_hot the least, because
+there the slope reaches the floor of 1.5 mV/K first, and a current set by
+rppd moves the wrong way (0.91 of typical with res wcs at slow_cold, 1.11
+with res bcs at fast_hot). With those factors, 3.5 uA at 300 K gave 0.61,
+1.56 and 0.35 C for a current proportional to T, and 0.25, 0.82 and 0.74 C
+for one proportional to T^1.3 (the same probe runs). The same probe into node
+A needs about twice the current for a worse result (1.25 C at 5 uA and 0.53
+C at 10 uA at typical, Temperature Sensor IP on SG13G2: Architecture, Section
+5.1), so the branch feeds VSENS.
+
+1.4 Fingers and the kit's model
+-------------------------------
+
+The first cut used single fingers of 12.5 to 32 um. The kit's subcircuits do
+not scale such fingers like their fingered equivalents. At L = 4 um and VSG
+= 0.6 V a single pMOS finger of 50 um carries 0.19 uA/um against 0.70 uA/um
+for ten fingers of 5 um, and an nMOS of 32 / 0.5 um in one finger carries
+twice the current per um of eight 4 um fingers (operating points of single
+devices, typ, model). A layout with fingers would therefore not have matched
+the first cut's schematic. With its widths split into fingers of about 5
+um (and its start-up pull-down in 0.3 um wide devices), the first cut drew
+4.7 uA at typical instead of 15 uA, and its slope at slow_cold rose to -2.7
+mV/K (sensor_dc deck, schematic). The cell was sized again
+in fingers, with the correction branch present.
+
+1.5 Correction branch
+---------------------
+
+The branch is a beta multiplier in weak inversion. MBN2 is eight units of
+MBN1 with RB in its source, and the loop sets a voltage of about n UT ln 8
+across RB, 78 mV at 27 C (typical). RB is 41 kOhm of rppd, so each branch
+carries 1.3 to 3.0 uA over the corners and the temperature range, and MBO,
+eight units of MBP1, returns twice that into VSENS. The current grows as
+T^1.1, and at 300 K it is 0.88 and 1.14 times its typical value at
+slow_cold and fast_hot, mostly through rppd's corner (branch alone, plain
+deck, schematic).
+
+The cascodes MBN1C and MBN2C hold the drain of MBN2 near the level of MBN1,
+and every pMOS of the branch is 8 um long. The same branch without the
+cascodes moved its output current by 6.3% over 1.08 to 1.32 V, and with them
+by 1.2% (branch alone into 0.5 V, typ, plain deck, schematic). Inside the
+cell the movement is 1.1 to 1.6% (Section 1.9). MBO is one long pMOS with
+no cascode, because VSENS reaches 0.74 V at slow_cold and leaves MBO 0.34 V.
+Its saturation voltage there is 0.13 V.
+
+BC sits two nMOS VGS above ground (0.69 V at slow_cold) and does not follow
+VDD, so it also serves as the gate of MC. It puts D1 at 0.30 V at slow_cold,
+which shares the 0.55 V below PB between M1 and MC with at least 0.15 V of
+margin each.
+
+1.6 Sizing
 ----------
 
-The sizes below were found by a search over the widths, lengths and mirror
-ratios that held VSENS between 0.12 and 0.74 V at all three corners while
-keeping the supply shift under 1.5 C. Nonlinearity stayed between 4.3 and 6
-C over every point searched (DC sweeps of the cell alone, schematic), so the
-present sizes are a first cut.
+The sizes are listed below. Devices that must match are built from one
+finger each: 10 / 8 um for the mirror, 5 / 10 um for M0 and M1, 4.7 / 0.65
+um for M3 and M4, 2 / 4 um for the branch's nMOS, 4 / 1 um for its cascodes
+and 4 / 8 um for its pMOS. The output of two branch currents was chosen from
+runs of the whole cell. At 1.5 branch currents the error rose to 0.93 C at
+slow_cold and 0.81 C at fast_hot, and at 2.5 the slope at fast_hot fell to
+the floor of 1.50 mV/K (sensor_dc deck with MBO changed, schematic).
 
 .. list-table:: Device sizes of ts_sensor
    :header-rows: 1
 
    * - Device
-     - W / L (um)
+     - W (um)
+     - L (um)
+     - Fingers
      - Reason
    * - M5, M6, M7
-     - 25, 16, 12.5 / 4
-     - mirror, ratios 1 : 0.64 : 0.5
-   * - M1
-     - 20 / 10
-     - sets the current from the threshold difference
+     - 160, 100, 80
+     - 8
+     - 16, 10, 8
+     - mirror, ratios 1 : 0.625 : 0.5
+   * - M1, M0
+     - 40, 60
+     - 10
+     - 8, 12
+     - M1 sets the current from the threshold difference
    * - MC
-     - 10 / 1
-     - cascode of M1, gate on N0
-   * - M0
-     - 30 / 10
-     - low VGS, so M7 and MC keep their headroom
+     - 20
+     - 1
+     - 4
+     - cascode of M1, gate on BC
    * - M3, M4
-     - 32 / 0.5, 9.4 / 0.65
-     - near threshold; the stack sets the 2.3 mV/K slope
-   * - M8, MS3
-     - 8 / 4, 0.3 / 2
-     - start-up sense and injection
-   * - MW1 to MW4
-     - 0.15 / 10 each
-     - 0.2 uA pull-down of the start-up sense node
+     - 56.4, 18.8
+     - 0.65
+     - 12, 4
+     - near threshold, the stack sets the slope
+   * - MBN1, MBN2
+     - 8, 64
+     - 4
+     - 4, 32
+     - K = 8, weak inversion
+   * - MBN1C, MBN2C
+     - 4, 16
+     - 1
+     - 1, 4
+     - cascodes, BC level
+   * - RB (rppd)
+     - 0.5
+     - 79
+     - 1
+     - 41 kOhm, 1.9 uA a branch at 27 C
+   * - MBP1, MBP2, MBO
+     - 16, 16, 32
+     - 8
+     - 4, 4, 8
+     - branch mirror, output of two branch currents
+   * - MBSP, MBSN, MBSI
+     - 0.3, 4, 1
+     - 50, 4, 1
+     - 1, 2, 1
+     - start-up pull-up, sense and injector
+   * - CF, CPB, CBP (cap_cmim)
+     - 81.6, 31.6, 31.6
+     - 81.6, 31.6, 31.6
+     - 1
+     - 10 pF output filter, 1.5 pF gate decoupling to VDD
 
-1.4 Headroom at slow_cold
+1.7 Headroom at slow_cold
 -------------------------
 
-The operating point at ss, 1.08 V and -40 C is listed below, from an
-operating-point run of the cell alone on the kit's models. The architecture
-(Section 5) asks for 0.1 V between VDS and the saturation voltage of every
-saturated device.
+The operating point at ss, 1.08 V and -40 C is listed below, from the
+sensor_margin bench at slow_cold (schematic). The architecture (Section 5)
+asks for 0.1 V between VDS and the saturation voltage of every saturated
+device. The bench finds each device of the schematic among the simulated
+instances by its drain, gate and source nets, because an extracted netlist
+renumbers its instances but keeps its net names. A copy of the netlist with
+every finger a renumbered device of its own, every other one reversed, and
+a dummy beside each device gave the same table (plain deck, slow_cold,
+schematic). MBSN and MBSI
+are left out: once the branch runs, MBSN holds BS at 11 mV in triode and
+MBSI is off.
 
-.. list-table:: Sensor operating point at slow_cold (VSENS = 0.735 V)
+.. list-table:: Sensor operating point at slow_cold (VSENS = 0.738 V)
    :header-rows: 1
 
    * - Device
@@ -132,65 +293,291 @@ saturated device.
      - Margin (V)
      - ID (uA)
    * - M5 (diode)
-     - 0.666
-     - 0.197
-     - 0.468
-     - 15.3
+     - 0.530
+     - 0.131
+     - 0.399
+     - 14.7
    * - M6
-     - 0.345
-     - 0.212
-     - 0.133
-     - 12.1
+     - 0.342
+     - 0.131
+     - 0.211
+     - 9.1
    * - M7
-     - 0.328
-     - 0.213
-     - 0.115
-     - 9.6
+     - 0.351
+     - 0.131
+     - 0.220
+     - 7.3
    * - M1
-     - 0.329
-     - 0.171
-     - 0.157
-     - 15.3
+     - 0.296
+     - 0.138
+     - 0.158
+     - 14.7
    * - MC
-     - 0.086
-     - 0.119
-     - -0.033
-     - 15.3
+     - 0.253
+     - 0.101
+     - 0.152
+     - 14.7
    * - M0 (diode)
-     - 0.357
-     - 0.132
-     - 0.225
-     - 9.6
+     - 0.354
+     - 0.107
+     - 0.247
+     - 7.3
    * - M3 (diode)
-     - 0.340
-     - 0.090
-     - 0.250
-     - 12.1
+     - 0.363
+     - 0.088
+     - 0.275
+     - 11.8
    * - M4 (diode)
-     - 0.395
-     - 0.112
-     - 0.283
-     - 21.7
+     - 0.375
+     - 0.099
+     - 0.276
+     - 19.1
+   * - MBN1 (diode)
+     - 0.323
+     - 0.098
+     - 0.225
+     - 1.31
+   * - MBN1C (diode)
+     - 0.368
+     - 0.092
+     - 0.276
+     - 1.31
+   * - MBN2
+     - 0.297
+     - 0.086
+     - 0.210
+     - 1.32
+   * - MBN2C
+     - 0.205
+     - 0.087
+     - 0.118
+     - 1.32
+   * - MBP1 (diode)
+     - 0.521
+     - 0.126
+     - 0.394
+     - 1.32
+   * - MBP2
+     - 0.389
+     - 0.126
+     - 0.263
+     - 1.31
+   * - MBO
+     - 0.342
+     - 0.126
+     - 0.216
+     - 2.62
+   * - MBSP
+     - 1.069
+     - 0.506
+     - 0.563
+     - 0.17
 
-MC misses the margin. PB sits one pMOS VSG (0.67 V) below the 1.08 V
-supply, which leaves 0.41 V for M1 and MC, against 0.49 V for both
-saturation voltages and both margins. A wider M5 raises PB but also moved
-the loop's operating point in the search, so the fix is left to the work
-that closes the corners. M8 is in triode by design, because SU is pulled to
-VDD once the cell runs.
+The least margin is that of MBN2C, 0.118 V. The project's row
+sensor_margin holds it to 0.1 V at slow_cold.
 
-1.5 Start-up
+1.8 Start-up
 ------------
 
-With no cell current PB sits at VDD, M8 is off, the weak pull-down holds SU
-at VSS, and MS3 (gate on SU) drives current into the stack. This holds in DC
-as well as during a ramp, because the pull-down always conducts. Once M1
-conducts, M8 copies 0.3 of its current into SU against the 0.2 uA
-pull-down, SU rises to VDD and MS3 turns off. The start-up bench ramps the
-supply over 10 us and 1 ms.
+With the branch off, BN is at VSS, MBSN is off, and MBSP pulls BS towards
+VDD, so MBSI draws current from BP into BC and turns the branch on. MBSN can
+then sink half a branch current against the 0.1 to 0.4 uA of MBSP, BS falls
+below 25 mV and MBSI is off. This holds in DC as well as during a ramp.
 
-1.6 Junction areas
-------------------
+The cell has no start-up of its own. While the branch runs, MBO drives 2.6 uA
+or more into M3 and M4, and MC's gate sits on BC, so M1 conducts and the
+mirror turns on. With MC's gate on N0, as in the first cut, the cell stayed
+in a state with no current of its own at slow_cold after a 10 us ramp,
+because N0 needs M7's current to open MC (design failures, Section 1.7). A
+dead branch
+therefore leaves the whole sensor off, which the current row sees.
+
+The start-up bench ramps the supply over 10 us and 1 ms, and prints the
+least of the sensor supply current, the modulator bias current and the
+branch current at the end of either ramp. The branch current is the voltage
+on RB over a replica of RB in the bench, so it needs no device in the cell
+and still reads right on an extracted netlist. The bench also compares
+VSENS at the end of each ramp with the operating point of the same corner;
+the project's row startup_vsens holds that difference to 1 mV, which is
+0.7 C at the slope floor, while a stuck branch would move VSENS by 25 to
+145 mV. The 10 us ramp was also run outside the benches at tt with typical
+resistors, at ss and ff with both resistor corners, and at sf and fs with
+typical resistors, each at 1.08 and 1.32 V and at -40, 27 and 125 C (42
+runs, schematic). VSENS ended within 1 uV of the operating point in each.
+
+1.9 Supply rejection and output resistance
+------------------------------------------
+
+The supply shift divides by the slope, which the correction lowers to 1.57
+to 1.75 mV/K. The cell's own shift was measured with the branch replaced by
+an ideal current equal to the branch current of the same corner, and the
+remainder of the 3.0 C sets how far the branch current may move over 1.08
+to 1.32 V, through the output resistance at the worst temperature. The table
+below gives these figures (plain decks outside the benches and
+sensor_supply, schematic).
+
+.. list-table:: Supply shift of the cell and allowance of the branch (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Cell with ideal branch current
+     - Whole sensor
+     - Slope
+     - Largest output resistance
+     - Allowed branch movement
+     - Branch movement
+   * - typ
+     - 0.50 C
+     - 0.73 C
+     - -1.67 mV/K
+     - 15.2 kOhm
+     - 274 nA
+     - 45 nA (1.3%)
+   * - slow_cold
+     - 0.67 C
+     - 0.86 C
+     - -1.75 mV/K
+     - 15.2 kOhm
+     - 267 nA
+     - 46 nA (1.6%)
+   * - fast_hot
+     - 0.36 C
+     - 0.64 C
+     - -1.57 mV/K
+     - 14.3 kOhm
+     - 290 nA
+     - 47 nA (1.1%)
+
+The allowed movement is (3.0 C less the cell's own shift) times the slope
+over the largest output resistance. The branch uses a sixth of it, and the
+whole sensor also meets the stretch goal of 1.0 C at each corner.
+
+The correction lowers the output resistance of VSENS, so the pole of the
+filter moves above 1 MHz and the filter no longer sets the rejection there,
+which now rests on the cell. The wire loads of PB and BP pull those gates
+towards VSS and cost 0.5 to 0.7 dB each. With 5 pF and no decoupling the
+least rejection was 37.9 to 38.9 dB. 1.5 pF from each gate node to VDD and a 10 pF filter add about 2.5
+dB at 1 MHz (sensor_psrr, schematic). The larger filter slows the recovery
+from the sampler's kick, but VSENS still settles within P1, as shown below.
+
+The DC output resistance of VSENS was measured with a current step of 0.1 uA
+drawn from VSENS in a plain deck, and is listed below (schematic).
+
+.. list-table:: DC output resistance of VSENS (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - typ
+     - 10.0 kOhm
+     - 13.2 kOhm
+     - 15.2 kOhm
+   * - slow_cold
+     - 8.0 kOhm
+     - 11.8 kOhm
+     - 15.2 kOhm
+   * - fast_hot
+     - 11.7 kOhm
+     - 13.6 kOhm
+     - 14.0 kOhm
+
+The sampler draws a mean current of about Cs f (VSENS - VREFX) / 2 from
+VSENS. With Cs = 0.9 pF, f = 1 MHz and VREFX at 0.50 V, the middle of the
+range of VSENS, that current shifts the mean of VSENS by at most 1.05, 0.86
+and 1.53 mV at typ, slow_cold and fast_hot over -40 to 125 C, the most at
+fast_hot and 125 C, where VSENS is lowest. The value that the sampler takes
+at the end of P1 moves much less, because VSENS recovers within P1 with a
+time constant of about 0.15 us. An emulated sampler (ideal switches around
+0.9 pF, plain deck, schematic) gave 0.19 mV there against a mean shift of
+1.48 mV.
+
+1.10 Results
+------------
+
+The figures of the sensor at the three corners are listed below, from the
+benches named in each row (signoff sim at each corner, schematic).
+
+.. list-table:: Sensor figures (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - Nonlinearity after the trim at 0 and 100 C
+     - 0.09 C
+     - 0.59 C
+     - 0.41 C
+     - sensor_dc
+   * - Slope between 0 and 100 C
+     - -1.67 mV/K
+     - -1.75 mV/K
+     - -1.57 mV/K
+     - sensor_dc
+   * - VSENS over -40 to 125 C
+     - 0.347 to 0.622 V
+     - 0.450 to 0.738 V
+     - 0.258 to 0.515 V
+     - sensor_dc
+   * - Supply current at 27 C
+     - 22.3 uA
+     - 27.0 uA
+     - 19.7 uA
+     - sensor_dc
+   * - Supply shift over 1.08 to 1.32 V
+     - 0.73 C
+     - 0.86 C
+     - 0.64 C
+     - sensor_supply
+   * - PSRR, least from DC to 1 MHz
+     - 40.6 dB
+     - 39.9 dB
+     - 41.0 dB
+     - sensor_psrr
+   * - PSRR at 1 MHz
+     - 41.0 dB
+     - 40.4 dB
+     - 41.1 dB
+     - sensor_psrr
+   * - Settling after the 10 us and 1 ms ramps
+     - 2.1 and 0 us
+     - 6.5 and 0 us
+     - 0 and 0 us
+     - startup
+   * - Least current after either ramp (the branch's)
+     - 1.94 uA
+     - 1.32 uA
+     - 3.07 uA
+     - startup
+   * - VSENS after either ramp against the operating point
+     - 0.04 uV
+     - 0.05 uV
+     - 0.04 uV
+     - startup
+   * - Least saturation margin (MBN2C)
+     - not run
+     - 0.118 V
+     - not run
+     - sensor_margin
+   * - Output resistance at -40 and 125 C
+     - 10.0 and 15.2 kOhm
+     - 8.0 and 15.2 kOhm
+     - 11.7 and 14.0 kOhm
+     - plain deck
+
+A settling time of 0 us means that the outputs were inside their 1% bands
+when the ramp ended. The supply current at typ is within the 25 uA that the
+architecture (Section 6) gives the sensor with its branch.
+
+A 30-sample mismatch run at typical gave a nonlinearity of 0.067 to 0.147 C
+and a supply shift of 0.723 to 0.738 C (sensor_dc and sensor_supply,
+schematic).
+
+1.11 Junction areas
+-------------------
 
 Every MOS device is instantiated with as, ad, ps and pd left at 0, so the
 kit's subcircuits compute the junction areas and perimeters from w, l and ng.

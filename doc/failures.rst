@@ -6,7 +6,7 @@
 Design Failures of the Temperature Sensor
 =========================================
 
-Each failure met while the first cut was built is kept here, with its cause
+Each failure met while the IP was built is kept here, with its cause
 and the fix taken. A failure that is still open says so and names its
 pending row.
 
@@ -19,8 +19,8 @@ pending row.
 The first rebuilt cell had M1's drain directly on PB. PB follows VDD through
 the pMOS diode, so M1's drain moved with the supply, and its output
 conductance moved the loop's operating point. The supply shift was 4.6 C
-over 1.08 to 1.32 V (sensor_supply at typ, schematic). MC now cascodes M1
-with its gate on N0, and the shift is 1.1 to 1.5 C at the three corners (CI
+over 1.08 to 1.32 V (sensor_supply at typ, schematic). MC now cascodes M1,
+and with it the first cut's shift was 1.1 to 1.5 C at the three corners (CI
 run of 2026-12-25, schematic).
 
 1.2 M7 in triode at slow_cold
@@ -28,31 +28,84 @@ run of 2026-12-25, schematic).
 
 With M0 as narrow as Table I suggests, its VGS at slow_cold was high enough
 to push M7's drain within its saturation voltage of the supply, so M0's
-current no longer followed the mirror ratio. M0 was widened to 30 / 10 um,
-which lowers its VGS and leaves M7 0.115 V of margin at slow_cold.
+current no longer followed the mirror ratio. The first cut widened M0 to
+30 / 10 um, which lowered its VGS and left M7 0.115 V of margin at
+slow_cold.
 
 1.3 Start-up that never let go
 ------------------------------
 
 The first start-up sense node had a pull-down strong enough that M8 could
 not lift SU to VDD once the cell ran, so MS3 kept injecting current into
-VSENS and moved the output. The pull-down is now four 0.15 / 10 um devices
-in series (about 0.2 uA), against 0.3 of I1 from M8, and SU reaches VDD in
-the running state.
+VSENS and moved the output. The first cut's pull-down was then four 0.15 /
+10 um devices in series (about 0.2 uA), against 0.3 of I1 from M8. That
+start-up was later removed (1.6).
 
-1.4 Nonlinearity above its limit (open)
+1.4 Curvature of VSENS
+----------------------
+
+The first cut's nonlinearity after the two-point trim was 5.1 to 5.3 C
+(CI run of 2026-12-25, schematic) against the specification's 2.0 C, and a
+search over widths, lengths and mirror ratios stalled at 4.3 C. The cause is
+the n UT ln(I) term of M3 and M4, which run at threshold while the loop
+current falls 4.6 times from -40 to 125 C, added to the curvature of the
+kit's threshold. An ideal PTAT current into VSENS cut the error to 0.2 to
+0.9 C (probe decks, schematic). The fix is a weak-inversion beta multiplier
+on rppd whose mirrored current of 2.6 to 6 uA flows into VSENS. The error is
+now 0.09, 0.59 and 0.41 C at typ, slow_cold and fast_hot (sensor_dc,
+schematic).
+
+1.5 Single fingers wider than the model
 ---------------------------------------
 
-The rebuilt cell's nonlinearity after the two-point trim is 5.1 to 5.3 C (CI
-run of 2026-12-25, schematic) against the specification's 2.0 C. Three
-attempts were recorded: a grid over the lengths of M3 and M4 in an earlier
-arrangement of the stack, a random search of 500 points over widths, lengths
-and mirror ratios of the present cell (best 4.3 C from DC sweeps of the cell
-alone, schematic, which broke the VSENS range at fast_hot), and a local
-search with a scan of M3's width. None reached the limit while VSENS stayed
-within its range at every corner. The row stays in signoff/pending with the
-best figure, and the cascode MC also stays 33 mV inside triode at slow_cold
-(pending as well).
+The first cut's devices were single fingers of 12.5 to 32 um. The kit's
+model does not scale such fingers: a 50 um pMOS finger at L = 4 um carried a
+quarter of the current per um of ten 5 um fingers at the same bias, and a
+32 / 0.5 um nMOS finger twice that of eight 4 um fingers (operating points of
+single devices, model). Split into fingers as a layout draws them, the first
+cut drew 4.7 uA instead of 15 uA at typ. Every device now has fingers of 2
+to 10 um, and the cell was sized again in that form.
+
+1.6 Start-up injection at fast_hot
+----------------------------------
+
+After the cell was split into fingers, the first cut's start-up no longer
+let go at fast_hot and -40 C: the pull-down of SU drew 1.1 uA, as much as M8
+supplied, so MS3 stayed on and fed 0.22 uA into VSENS, which raised the
+error at fast_hot from 0.2 to 2.3 C at the cold end (sensor_dc deck at
+fast_hot, schematic). The cell's own
+start-up was removed, because the correction branch already keeps the cell
+from staying off (1.7).
+
+1.7 Cell held off by its cascode at slow_cold
+---------------------------------------------
+
+With its own start-up removed and MC's gate still on N0, the cell stayed in
+a state with no current of its own after both supply ramps at slow_cold,
+while the branch ran (start-up deck outside the benches, schematic). N0 is set by M0, whose
+current comes from M7, so without cell current MC's gate sits near node A
+and MC blocks M1. MC's gate now sits on the branch's cascode level BC, which
+does not depend on the cell. The cell then starts at every combination of
+process, resistor corner, supply and temperature that was run (design
+note, Section 1.8).
+
+1.8 Supply dependence of the beta multiplier
+--------------------------------------------
+
+Without cascodes, the beta multiplier's output current moved by 6.3% over
+1.08 to 1.32 V (branch alone, typ, plain deck, schematic), because the drain
+of MBN2 follows VDD through BP and the loop turns each millivolt of offset
+into about 1.3% of current. The cascodes MBN1C and MBN2C bring it to 1.2%
+alone and 1.1 to 1.6% inside the cell at the three corners.
+
+1.9 Rejection at 1 MHz
+----------------------
+
+With the correction, the output resistance of VSENS fell to 8 to 15 kOhm,
+so the 5 pF filter's pole moved above 2 MHz and the rejection at 1 MHz fell
+to 37.9 to 38.9 dB (sensor_psrr, schematic), below the 40 dB stretch row.
+The wire loads of PB and BP cost 0.5 to 0.7 dB each. PB and BP now have
+1.5 pF to VDD, and the filter is 10 pF, which gives 40.4 to 41.1 dB.
 
 2. Modulator
 ============
