@@ -179,7 +179,7 @@ in fingers, with the correction branch present.
 
 The branch is a beta multiplier in weak inversion. MBN2 is eight units of
 MBN1 with RB in its source, and the loop sets a voltage of about n UT ln 8
-across RB, 78 mV at 27 C (typical). RB is 41 kOhm of rppd, so each branch
+across RB, 77 mV at 27 C (typical). RB is 41 kOhm of rppd, so each branch
 carries 1.3 to 3.0 uA over the corners and the temperature range, and MBO,
 eight units of MBP1, returns twice that into VSENS. The current grows as
 T^1.1, and at 300 K it is 0.88 and 1.14 times its typical value at
@@ -206,9 +206,11 @@ The sizes are listed below. Devices that must match are built from one
 finger each: 10 / 8 um for the mirror, 5 / 10 um for M0 and M1, 4.7 / 0.65
 um for M3 and M4, 2 / 4 um for the branch's nMOS, 4 / 1 um for its cascodes
 and 4 / 8 um for its pMOS. The output of two branch currents was chosen from
-runs of the whole cell. At 1.5 branch currents the error rose to 0.93 C at
-slow_cold and 0.81 C at fast_hot, and at 2.5 the slope at fast_hot fell to
-the floor of 1.50 mV/K (sensor_dc deck with MBO changed, schematic).
+runs of the whole cell. At 1.5 branch currents the error rose to 0.96 C at
+slow_cold and 0.74 C at fast_hot, and at 2.5 the slope at fast_hot fell to
+1.51 mV/K, at the floor (sensor_dc deck with MBO changed, schematic). MBN2C
+has two fingers to MBN1C's one. Four fingers would put BX 16 mV higher and
+leave MBN2C 0.091 V at the resistor's low corner (Section 1.7).
 
 .. list-table:: Device sizes of ts_sensor
    :header-rows: 1
@@ -244,9 +246,9 @@ the floor of 1.50 mV/K (sensor_dc deck with MBO changed, schematic).
      - 4, 32
      - K = 8, weak inversion
    * - MBN1C, MBN2C
-     - 4, 16
+     - 4, 8
      - 1
-     - 1, 4
+     - 1, 2
      - cascodes, BC level
    * - RB (rppd)
      - 0.5
@@ -303,7 +305,7 @@ MBSI is off.
      - 0.211
      - 9.1
    * - M7
-     - 0.351
+     - 0.352
      - 0.131
      - 0.220
      - 7.3
@@ -313,9 +315,9 @@ MBSI is off.
      - 0.158
      - 14.7
    * - MC
-     - 0.253
+     - 0.254
      - 0.101
-     - 0.152
+     - 0.153
      - 14.7
    * - M0 (diode)
      - 0.354
@@ -326,55 +328,58 @@ MBSI is off.
      - 0.363
      - 0.088
      - 0.275
-     - 11.8
+     - 11.7
    * - M4 (diode)
      - 0.375
      - 0.099
      - 0.276
-     - 19.1
+     - 19.0
    * - MBN1 (diode)
      - 0.323
      - 0.098
      - 0.225
-     - 1.31
+     - 1.30
    * - MBN1C (diode)
-     - 0.368
+     - 0.367
      - 0.092
      - 0.276
-     - 1.31
+     - 1.30
    * - MBN2
-     - 0.297
+     - 0.280
      - 0.086
-     - 0.210
-     - 1.32
+     - 0.194
+     - 1.31
    * - MBN2C
-     - 0.205
-     - 0.087
-     - 0.118
-     - 1.32
+     - 0.223
+     - 0.089
+     - 0.134
+     - 1.31
    * - MBP1 (diode)
-     - 0.521
+     - 0.520
      - 0.126
      - 0.394
-     - 1.32
-   * - MBP2
-     - 0.389
-     - 0.126
-     - 0.263
      - 1.31
+   * - MBP2
+     - 0.390
+     - 0.126
+     - 0.264
+     - 1.30
    * - MBO
      - 0.342
      - 0.126
      - 0.216
-     - 2.62
+     - 2.60
    * - MBSP
      - 1.069
      - 0.506
      - 0.563
      - 0.17
 
-The least margin is that of MBN2C, 0.118 V. The project's row
-sensor_margin holds it to 0.1 V at slow_cold.
+The least margin is that of MBN2C, 0.134 V. The project's row
+sensor_margin holds it to 0.1 V at slow_cold. At the crossing of the slow
+process with the low resistor corner (ss, res bcs, 1.08 V, -40 C), where the
+branch current is highest, the least margin is 0.107 V, again MBN2C (plain
+deck, schematic).
 
 1.8 Start-up
 ------------
@@ -430,35 +435,36 @@ sensor_supply, schematic).
      - 0.50 C
      - 0.73 C
      - -1.67 mV/K
-     - 15.2 kOhm
-     - 274 nA
-     - 45 nA (1.3%)
+     - 15.3 kOhm
+     - 272 nA
+     - 47 nA (1.3%)
    * - slow_cold
      - 0.67 C
      - 0.86 C
      - -1.75 mV/K
-     - 15.2 kOhm
-     - 267 nA
+     - 15.4 kOhm
+     - 266 nA
      - 46 nA (1.6%)
    * - fast_hot
      - 0.36 C
-     - 0.64 C
+     - 0.71 C
      - -1.57 mV/K
-     - 14.3 kOhm
-     - 290 nA
-     - 47 nA (1.1%)
+     - 14.4 kOhm
+     - 288 nA
+     - 55 nA (1.1%)
 
 The allowed movement is (3.0 C less the cell's own shift) times the slope
-over the largest output resistance. The branch uses a sixth of it, and the
-whole sensor also meets the stretch goal of 1.0 C at each corner.
+over the largest output resistance. The branch uses a fifth of it or less,
+and the whole sensor also meets the stretch goal of 1.0 C at each corner.
 
 The correction lowers the output resistance of VSENS, so the pole of the
 filter moves above 1 MHz and the filter no longer sets the rejection there,
 which now rests on the cell. The wire loads of PB and BP pull those gates
 towards VSS and cost 0.5 to 0.7 dB each. With 5 pF and no decoupling the
-least rejection was 37.9 to 38.9 dB. 1.5 pF from each gate node to VDD and a 10 pF filter add about 2.5
-dB at 1 MHz (sensor_psrr, schematic). The larger filter slows the recovery
-from the sampler's kick, but VSENS still settles within P1, as shown below.
+least rejection is 38.3 to 39.2 dB, and 1.5 pF from each gate node to VDD
+with a 10 pF filter add about 2 dB (sensor_psrr deck, schematic). The larger
+filter slows the recovery from the sampler's kick, but VSENS still settles
+within P1, as shown below.
 
 The DC output resistance of VSENS was measured with a current step of 0.1 uA
 drawn from VSENS in a plain deck, and is listed below (schematic).
@@ -471,27 +477,27 @@ drawn from VSENS in a plain deck, and is listed below (schematic).
      - 27 C
      - 125 C
    * - typ
-     - 10.0 kOhm
-     - 13.2 kOhm
-     - 15.2 kOhm
+     - 10.1 kOhm
+     - 13.3 kOhm
+     - 15.3 kOhm
    * - slow_cold
-     - 8.0 kOhm
+     - 8.1 kOhm
      - 11.8 kOhm
-     - 15.2 kOhm
+     - 15.4 kOhm
    * - fast_hot
      - 11.7 kOhm
-     - 13.6 kOhm
-     - 14.0 kOhm
+     - 13.7 kOhm
+     - 14.2 kOhm
 
 The sampler draws a mean current of about Cs f (VSENS - VREFX) / 2 from
 VSENS. With Cs = 0.9 pF, f = 1 MHz and VREFX at 0.50 V, the middle of the
-range of VSENS, that current shifts the mean of VSENS by at most 1.05, 0.86
-and 1.53 mV at typ, slow_cold and fast_hot over -40 to 125 C, the most at
+range of VSENS, that current shifts the mean of VSENS by at most 1.06, 0.86
+and 1.55 mV at typ, slow_cold and fast_hot over -40 to 125 C, the most at
 fast_hot and 125 C, where VSENS is lowest. The value that the sampler takes
 at the end of P1 moves much less, because VSENS recovers within P1 with a
 time constant of about 0.15 us. An emulated sampler (ideal switches around
 0.9 pF, plain deck, schematic) gave 0.19 mV there against a mean shift of
-1.48 mV.
+1.51 mV.
 
 1.10 Results
 ------------
@@ -509,8 +515,8 @@ benches named in each row (signoff sim at each corner, schematic).
      - Bench
    * - Nonlinearity after the trim at 0 and 100 C
      - 0.09 C
-     - 0.59 C
-     - 0.41 C
+     - 0.62 C
+     - 0.32 C
      - sensor_dc
    * - Slope between 0 and 100 C
      - -1.67 mV/K
@@ -518,61 +524,61 @@ benches named in each row (signoff sim at each corner, schematic).
      - -1.57 mV/K
      - sensor_dc
    * - VSENS over -40 to 125 C
-     - 0.347 to 0.622 V
-     - 0.450 to 0.738 V
-     - 0.258 to 0.515 V
+     - 0.346 to 0.622 V
+     - 0.449 to 0.738 V
+     - 0.256 to 0.515 V
      - sensor_dc
    * - Supply current at 27 C
-     - 22.3 uA
-     - 27.0 uA
-     - 19.7 uA
+     - 22.2 uA
+     - 26.8 uA
+     - 19.6 uA
      - sensor_dc
    * - Supply shift over 1.08 to 1.32 V
      - 0.73 C
      - 0.86 C
-     - 0.64 C
+     - 0.71 C
      - sensor_supply
    * - PSRR, least from DC to 1 MHz
-     - 40.6 dB
-     - 39.9 dB
      - 41.0 dB
+     - 40.2 dB
+     - 41.3 dB
      - sensor_psrr
    * - PSRR at 1 MHz
-     - 41.0 dB
-     - 40.4 dB
-     - 41.1 dB
+     - 41.3 dB
+     - 40.6 dB
+     - 41.4 dB
      - sensor_psrr
    * - Settling after the 10 us and 1 ms ramps
-     - 2.1 and 0 us
-     - 6.5 and 0 us
+     - 2.2 and 0 us
+     - 6.6 and 0 us
      - 0 and 0 us
      - startup
    * - Least current after either ramp (the branch's)
-     - 1.94 uA
-     - 1.32 uA
-     - 3.07 uA
+     - 1.92 uA
+     - 1.31 uA
+     - 3.03 uA
      - startup
    * - VSENS after either ramp against the operating point
-     - 0.04 uV
      - 0.05 uV
-     - 0.04 uV
+     - 0.05 uV
+     - 0.03 uV
      - startup
    * - Least saturation margin (MBN2C)
      - not run
-     - 0.118 V
+     - 0.134 V
      - not run
      - sensor_margin
    * - Output resistance at -40 and 125 C
-     - 10.0 and 15.2 kOhm
-     - 8.0 and 15.2 kOhm
-     - 11.7 and 14.0 kOhm
+     - 10.1 and 15.3 kOhm
+     - 8.1 and 15.4 kOhm
+     - 11.7 and 14.2 kOhm
      - plain deck
 
 A settling time of 0 us means that the outputs were inside their 1% bands
 when the ramp ended. The supply current at typ is within the 25 uA that the
 architecture (Section 6) gives the sensor with its branch.
 
-A 30-sample mismatch run at typical gave a nonlinearity of 0.067 to 0.147 C
+A 30-sample mismatch run at typical gave a nonlinearity of 0.070 to 0.146 C
 and a supply shift of 0.723 to 0.738 C (sensor_dc and sensor_supply,
 schematic).
 

@@ -52,7 +52,7 @@ current falls 4.6 times from -40 to 125 C, added to the curvature of the
 kit's threshold. An ideal PTAT current into VSENS cut the error to 0.2 to
 0.9 C (probe decks, schematic). The fix is a weak-inversion beta multiplier
 on rppd whose mirrored current of 2.6 to 6 uA flows into VSENS. The error is
-now 0.09, 0.59 and 0.41 C at typ, slow_cold and fast_hot (sensor_dc,
+now 0.09, 0.62 and 0.32 C at typ, slow_cold and fast_hot (sensor_dc,
 schematic).
 
 1.5 Single fingers wider than the model
@@ -105,7 +105,16 @@ With the correction, the output resistance of VSENS fell to 8 to 15 kOhm,
 so the 5 pF filter's pole moved above 2 MHz and the rejection at 1 MHz fell
 to 37.9 to 38.9 dB (sensor_psrr, schematic), below the 40 dB stretch row.
 The wire loads of PB and BP cost 0.5 to 0.7 dB each. PB and BP now have
-1.5 pF to VDD, and the filter is 10 pF, which gives 40.4 to 41.1 dB.
+1.5 pF to VDD, and the filter is 10 pF, which gives 40.6 to 41.4 dB.
+
+1.10 Branch cascode at the low resistor corner
+----------------------------------------------
+
+With MBN2C in four fingers, BX sat 31 mV above BN at slow_cold, and MBN2C
+kept 0.118 V of margin there but 0.091 V at the crossing of the slow process
+with res bcs (1.08 V, -40 C), where the branch current is highest (plain
+deck, schematic). MBN2C now has two fingers, which lowers BX by 16 mV and
+gives 0.134 V at slow_cold and 0.107 V at that crossing.
 
 2. Modulator
 ============

@@ -41,7 +41,7 @@ XM3    VSENS VSENS A    VSS  sg13_lv_nmos w=56.4u l=0.65u ng=12  $ 12 units of M
 XMBN1  BN    BN    VSS  VSS  sg13_lv_nmos w=8u    l=4u    ng=4   $ 4 units of 2 / 4 um
 XMBN1C BC    BC    BN   VSS  sg13_lv_nmos w=4u    l=1u    ng=1   $ sets BC, the cascode and MC gate level
 XMBN2  BX    BN    BR   VSS  sg13_lv_nmos w=64u   l=4u    ng=32  $ 32 units: K = 8
-XMBN2C BP    BC    BX   VSS  sg13_lv_nmos w=16u   l=1u    ng=4   $ 4 units of MBN1C's finger
+XMBN2C BP    BC    BX   VSS  sg13_lv_nmos w=8u    l=1u    ng=2   $ 2 units of MBN1C's finger: few, to keep BX low
 XRB    BR    VSS   VSS  rppd w=0.5u l=79u b=0                    $ 41 kOhm: 1.9 uA a branch at 27 C
 XMBP1  BP    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4   $ 4 units of 4 / 8 um, weak inversion
 XMBP2  BC    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4
