@@ -95,8 +95,8 @@ port therefore makes the following changes.
 * MC cascodes M1, because M1's drain otherwise follows PB and VDD. Without MC
   the supply shift was 4.6 C (schematic, see the design failures). Its gate
   is on the branch's level BC.
-* Every device is split into fingers of 2 to 10 um, because the kit's model
-  does not scale single fingers wider than about 12 um (Section 1.4).
+* Every wide device is split into fingers of 2 to 10 um, because the kit's
+  model does not scale single fingers wider than about 12 um (Section 1.4).
 * The correction branch (Section 1.5) adds a PTAT current to VSENS. It
   replaces the first cut's start-up, because the cell cannot stay off while
   the branch runs (Section 1.8).

@@ -44,7 +44,7 @@ XMBN2  BX    BN    BR   VSS  sg13_lv_nmos w=64u   l=4u    ng=32  $ 32 units: K =
 XMBN2C BP    BC    BX   VSS  sg13_lv_nmos w=8u    l=1u    ng=2   $ 2 units of MBN1C's finger: few, to keep BX low
 XRB    BR    VSS   VSS  rppd w=0.5u l=79u b=0                    $ 41 kOhm: 1.9 uA a branch at 27 C
 XMBP1  BP    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4   $ 4 units of 4 / 8 um, weak inversion
-XMBP2  BC    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4
+XMBP2  BC    BP    VDD  VDD  sg13_lv_pmos w=16u   l=8u    ng=4   $ equal to MBP1
 XMBO   VSENS BP    VDD  VDD  sg13_lv_pmos w=32u   l=8u    ng=8   $ 8 units: 2 x the branch into VSENS, VDSAT 0.13 V
 
 * ----------------------------------------------------------------------------
