@@ -65,15 +65,4 @@ XCF    VSENS VSS   cap_cmim w=81.6u l=81.6u                      $ 10 pF: reject
 XCPB   PB    VDD   cap_cmim w=31.6u l=31.6u                      $ 1.5 pF: PB follows VDD ripple
 XCBP   BP    VDD   cap_cmim w=31.6u l=31.6u                      $ 1.5 pF: BP follows VDD ripple
 
-* ----------------------------------------------------------------------------
-* Wire loads, estimated
-* ----------------------------------------------------------------------------
-CWPB   PB    VSS   20f
-CWA    A     VSS   10f
-CWN0   N0    VSS   5f
-CWVS   VSENS VSS   20f
-CWBP   BP    VSS   10f
-CWBC   BC    VSS   10f
-CWBN   BN    VSS   10f
-
 .ends ts_sensor

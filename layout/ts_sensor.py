@@ -35,7 +35,9 @@ FLOORPLAN = [
       "MBN1C", "MBN2C", "MBSN", "MBSI", "RB/4", "RB/4", "RB/4", "RB/4"],
      ["dummy", "MBO/2", "MBP1", "MBP2", "MBO/2", "dummy", "MBSP"]),
 ]
-CAPS = ["CF/2", "CF/2", "CPB", "CBP"]
+CAPS = [("CF/2", 0), ("CF/2", 0), ("CPB", 0), ("CBP", 1)]
+LOW_TRACKS = ["VSENS", "VSS"]
+HIGH_TRACKS = ["VDD", "PB", "BP"]
 
 # ----------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -330,10 +332,10 @@ def main():
     placed, rows = {}, []
     for nmos, pmos in FLOORPLAN:
         rows.append((units_of(layout, devices, nmos, placed), units_of(layout, devices, pmos, placed)))
-    for entry in CAPS:
+    for entry, _ in CAPS:
         name = entry.partition("/")[0]
         placed[name] = placed.get(name, 0) + 1
-    for entry in sum((list(n) + list(p) for n, p in FLOORPLAN), []) + CAPS:
+    for entry in sum((list(n) + list(p) for n, p in FLOORPLAN), []) + [entry for entry, _ in CAPS]:
         name, _, parts = entry.partition("/")
         if entry != "dummy" and placed[name] != int(parts or 1):
             raise ValueError(f"{name}: {placed[name]} parts in the floorplan for {entry}")
@@ -345,8 +347,7 @@ def main():
     bands, y_edge = [], 0
     for band, (nmos, pmos) in enumerate(rows):
         nets = {pin[0] for unit in nmos + pmos for pin in unit.pins} | ({"VSS", "VDD"})
-        if band == 0:
-            nets |= {net for entry in CAPS for net in devices[entry.partition("/")[0]]["nets"]}
+        nets |= {net for entry, home in CAPS if home == band for net in devices[entry.partition("/")[0]]["nets"]}
         if bands:
             y_edge = bands[-1]["top"] + RING_GAP + 2 * RING + 1500 + max(unit.box.height() for unit in nmos)
         n_pins, n_box = place_row(top, nmos, y_edge, flip=False)
@@ -360,16 +361,17 @@ def main():
                       "to": p_ring.bottom - TRACK_PITCH, "top": p_ring.top + 400, "edge": channel,
                       "left": min(n_ring.left, p_ring.left) - 400, "right": max(n_ring.right, p_ring.right)})
 
-    # Capacitors beside the bands, their pins facing the first channel
+    # Capacitors beside the bands, their pins facing the channel of their band
     x = max(band["right"] for band in bands) + 3000
-    for entry in CAPS:
+    for entry, home in CAPS:
         pins, x = place_cap(canvas, part_of(devices, entry, 0)[0], devices[entry.partition("/")[0]]["nets"],
-                            x, bands[0]["edge"])
-        bands[0]["high"] += pins
+                            x, bands[home]["edge"])
+        bands[home]["high"] += pins
 
     # Nets that reach more than one band rise in columns left of the bands
-    shared = sorted(net for net in {p[0] for band in bands for p in band["low"] + band["high"]}
-                    if sum(any(p[0] == net for p in band["low"] + band["high"]) for band in bands) > 1)
+    shared = sorted((net for net in {p[0] for band in bands for p in band["low"] + band["high"]}
+                     if sum(any(p[0] == net for p in band["low"] + band["high"]) for band in bands) > 1),
+                    key=lambda net: (net in LOW_TRACKS, LOW_TRACKS[::-1].index(net) if net in LOW_TRACKS else 0, net))
     left = min(band["left"] for band in bands)
     column = {net: left - 1000 - k * SLOT for k, net in enumerate(shared)}
     levels = {}
@@ -441,15 +443,23 @@ def route(canvas, low_pins, high_pins, y_low, y_high, feeds, ports):
     for net, x in [(pin[0], pin[1]) for pin in low_pins + high_pins] + list(feeds.items()):
         left, right = spans.get(net, (x, x))
         spans[net] = (min(left, x), max(right, x))
+    # The output runs between the ground ring and the ground track, and the
+    # mirror gates run at the top beside the supply track, so that no net
+    # couples supply ripple into VSENS or between a gate and its source
+    low = [[(spans[net][1], net)] for net in LOW_TRACKS if net in spans]
+    high = [[(spans[net][1], net)] for net in HIGH_TRACKS if net in spans]
     tracks = []
     for net in sorted(spans, key=lambda net: spans[net][0]):
         left, right = spans[net]
+        if net in LOW_TRACKS + HIGH_TRACKS:
+            continue
         for track in tracks:
             if track[-1][0] + VIA_PAD + 400 < left:
                 track.append((right, net))
                 break
         else:
             tracks.append([(right, net)])
+    tracks = low + tracks + high
     y_of = {}
     for k, track in enumerate(tracks):
         for _, net in track:
