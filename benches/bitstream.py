@@ -19,31 +19,60 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.data import MeasureError, read_table, report
 from measure.density import COLUMNS, measure
+from measure.levels import reset_levels
+from measure.waveform import crossings
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
 
-PERIOD = 1e-6
+PERIOD     = 1e-6
 FIRST_EDGE = 0.5e-6
-CYCLES = 256
+CYCLES     = 256
 VREFP, VREFN, VREFX = 0.85, 0.25, 0.45
 CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
-FORCED_STEP, FORCED_SPAN = 1e-9, 25e-9
+
+# The bias cell's string puts VCMO halfway between the references and VCMI
+# one twelfth above VREFN
+VCMO = (VREFP + VREFN) / 2
+VCMI = VREFN + (VREFP - VREFN) / 12
+
+# The operating point leaves the charge of the common-mode feedback, and so
+# the output level, undefined. RST is held for this many cycles from it, as
+# it must be after power-up, so that the feedback settles in reset.
+POWER_ON = 8
+
+# ngspice stops for good when Newton's iteration fails on a step that spans
+# a switching burst, because the kit's PSP devices are then evaluated at the
+# failed iterate at every smaller step. Time points are therefore forced
+# every FORCED_STEP through each burst: the clock edges, the reset edges,
+# and the phase edges that the RC delays of ts_clkgen place after them. The
+# search run covers every corner's spread of those edges, and the measured
+# run only the edges that the search run found at this corner.
+FORCED_STEP   = 1e-9
+SEARCH_WINDOW = (-1.5e-9, 32e-9)
+BURST_WINDOW  = (-1.5e-9, 2.5e-9)
+PHASES        = ("p1", "p1d", "p2", "p2d")
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def forced_points(stop):
+def forced_points(windows, stop):
+    merged = []
+    for start, end in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
     points = []
-    for cycle in range(int(stop / PERIOD) + 1):
-        for start in (edge(cycle) - 1.5e-9, edge(cycle) + PERIOD / 2 - 1.5e-9):
-            points += [start + k * FORCED_STEP for k in range(int(FORCED_SPAN / FORCED_STEP))]
+    for start, end in merged:
+        count = int((end - start) / FORCED_STEP) + 1
+        points += [start + k * FORCED_STEP for k in range(count)]
     return " ".join(f"{time:.12g} {k % 2}" for k, time in enumerate(p for p in points if 0 < p < stop))
 
 
-def deck(header, netlist, vdd, rst, stop, data):
+def deck(header, netlist, vdd, rst, stop, data, windows):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     reset = " ".join(f"{time:.9g} {level:.4g}" for time, level in rst)
     return f"""* bitstream run
@@ -67,10 +96,8 @@ VRN   VRNS 0 {VREFN}
 RRN   VRNS VREFNI 1k
 CBS   BS 0 50f
 
-* Time points forced every 1 ns for 25 ns after each clock edge. Without them
-* ngspice stops with 'timestep too small' at a clock edge within 5 to 30
-* cycles. The source drives a resistor only.
-VSTEP STEP 0 pwl(0 0 {forced_points(stop)})
+* Forced time points, on a source that drives a resistor only
+VSTEP STEP 0 pwl(0 0 {forced_points(windows, stop)})
 RSTEP STEP 0 1k
 
 .control
@@ -78,7 +105,9 @@ set wr_singlescale
 set wr_vecnames
 save v(clki) v(bs) v(xtop.xmod.rsti) v(xtop.xmod.o1p) v(xtop.xmod.o1n) v(xtop.xmod.o2p) v(xtop.xmod.o2n) i(vdd)
 + v(xtop.xmod.g1p) v(xtop.xmod.g1n) v(xtop.xmod.g2p) v(xtop.xmod.g2n)
++ v(xtop.xmod.p1) v(xtop.xmod.p1d) v(xtop.xmod.p2) v(xtop.xmod.p2d)
 tran 2n {stop:.9g} 0 50n
+rusage all
 let clk = v(clki)
 let bs = v(bs)
 let rsti = v(xtop.xmod.rsti)
@@ -89,7 +118,11 @@ let o2n = v(xtop.xmod.o2n)
 let idd = -i(vdd)
 let g1cm = (v(xtop.xmod.g1p) + v(xtop.xmod.g1n)) / 2
 let g2cm = (v(xtop.xmod.g2p) + v(xtop.xmod.g2n)) / 2
-wrdata {data} clk bs rsti o1p o1n o2p o2n idd g1cm g2cm
+let p1 = v(xtop.xmod.p1)
+let p1d = v(xtop.xmod.p1d)
+let p2 = v(xtop.xmod.p2)
+let p2d = v(xtop.xmod.p2d)
+wrdata {data} clk bs rsti o1p o1n o2p o2n idd g1cm g2cm p1 p1d p2 p2d
 .endc
 .end
 """
@@ -108,6 +141,16 @@ echo "vsens_dc = $&vsens"
 .endc
 .end
 """
+
+
+def time_points(log, name):
+    counts = {}
+    for label in ("Accepted", "Rejected"):
+        found = re.search(rf"^{label} timepoints\s*=\s*(\d+)\s*$", log, re.M)
+        if not found:
+            raise MeasureError(f"{name} run printed no count of {label.lower()} time points")
+        counts[label.lower()] = int(found[1])
+    return counts
 
 
 def simulate(folder, name, text):
@@ -145,6 +188,34 @@ def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
 
 
+def edge_windows(stop, offsets, window, extra=()):
+    starts = list(extra)
+    for cycle in range(int(stop / PERIOD) + 1):
+        for edge_time in (edge(cycle), edge(cycle) + PERIOD / 2):
+            starts += [edge_time + offset for offset in offsets]
+    return [(start + window[0], start + window[1]) for start in starts]
+
+
+def phase_offsets(path, vdd, after):
+    # Delay of each phase edge behind the CLK edge it follows, the largest
+    # spread over the cycles after the power-on reset
+    table = read_table(path, PHASES)
+    time = table.scale
+    offsets = [0.0]
+    for name in PHASES:
+        for rising in (True, False):
+            times = crossings(time, table.column(name), vdd / 2, rising)
+            times = times[times > edge(after)]
+            if not times.size:
+                raise MeasureError(f"{path}: {name} has no {'rising' if rising else 'falling'} edge after reset")
+            delay = (times - FIRST_EDGE) % (PERIOD / 2)
+            offsets += [float(np.min(delay)), float(np.max(delay))]
+    if max(offsets) > SEARCH_WINDOW[1] - BURST_WINDOW[1]:
+        raise MeasureError(f"{path}: a phase edge lies {max(offsets) * 1e9:.1f} ns behind its CLK edge, "
+                           f"outside the forced points of the search run")
+    return sorted(set(round(offset, 10) for offset in offsets))
+
+
 def first_high_cycle(path, vdd, after):
     table = read_table(path, ("clk", "bs"))
     time, bs = table.scale, table.column("bs")
@@ -170,23 +241,34 @@ def main():
         raise MeasureError("sensor run printed no vsens_dc")
     vsens_dc = float(found[1])
 
-    # Power-on reset released mid-P2 of cycle 1, then find a cycle with D = 1
-    power_on = [(0, vdd), (edge(1) + 0.7e-6, vdd), (edge(1) + 0.702e-6, 0)]
-    simulate(folder, "search", deck(header, netlist, vdd, power_on, edge(9), "search.dat"))
-    high = first_high_cycle(folder / "search.dat", vdd, 3)
+    # Power-on reset released mid-P2, so RSTI falls at edge POWER_ON, then
+    # find a cycle with D = 1 after the forced first bit
+    power_on = [(0, vdd), (edge(POWER_ON - 1) + 0.7e-6, vdd), (edge(POWER_ON - 1) + 0.702e-6, 0)]
+    search_stop = edge(POWER_ON + 8)
+    windows = edge_windows(search_stop, [0.0], SEARCH_WINDOW, [power_on[-1][0]])
+    simulate(folder, "search", deck(header, netlist, vdd, power_on, search_stop, "search.dat", windows))
+    high = first_high_cycle(folder / "search.dat", vdd, POWER_ON + 1)
+    offsets = phase_offsets(folder / "search.dat", vdd, POWER_ON + 1)
 
     # Assert RST 200 ns into that cycle's P1, while D is still 1, and release
     # it 300 ns into P2 two cycles later: the release lands mid-P2 again, and
-    # RSTI falls two CLK rising edges later
+    # RSTI falls at the next CLK rising edge
     assert_at = edge(high) + 0.2e-6
     release_at = edge(high + 2) + 0.8e-6
     reset = power_on + [(assert_at, 0), (assert_at + 2e-9, vdd), (release_at, vdd), (release_at + 2e-9, 0)]
     stop = edge(high + 4 + CYCLES) + 0.1e-6
-    simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat"))
+    windows = edge_windows(stop, offsets, BURST_WINDOW, [power_on[-1][0], assert_at, release_at])
+    log = simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat", windows))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
+    points = time_points(log, "bitstream")
+
+    # Levels at the end of both resets, the power-on one included
+    table = read_table(folder / "bitstream.dat", COLUMNS + ("g1cm", "g2cm"))
+    levels = reset_levels(table, vdd, VCMO, VCMI)
+    if levels["resets"] != 2:
+        raise MeasureError(f"bitstream.dat: {levels['resets']:g} resets end in the run, 2 expected")
 
     # The window starts at the CLK edge that releases the last reset
-    table = read_table(folder / "bitstream.dat", COLUMNS + ("g1cm", "g2cm"))
     rsti = table.column("rsti")
     keep = table.scale >= release_at
     table.rows = table.rows[keep]
@@ -195,7 +277,14 @@ def main():
 
     cs, cdac, ci = capacitors()
     figures = measure(table, vdd, VREFP, VREFN, VREFX, vsens_dc, cs, cdac, ci, CYCLES)
-    figures.update({"vsens_dc_v": vsens_dc, "reset_cycle": high, "cpu_s": cpu})
+    figures.update(levels)
+    figures.update({
+        "vsens_dc_v":         vsens_dc,
+        "reset_cycle":        high,
+        "points_per_cycle":   points["accepted"] * PERIOD / stop,
+        "rejected_per_cycle": points["rejected"] * PERIOD / stop,
+        "cpu_s":              cpu,
+    })
 
     # OTA input common mode over the last 16 cycles: the Cdac plates set it
     late = table.scale >= table.scale[-1] - 16 * PERIOD

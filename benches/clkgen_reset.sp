@@ -40,7 +40,7 @@ CIN   INN   0    100f   $ integrator 2 output node
 * Device under test, comparator and loads
 * ----------------------------------------------------------------------------
 
-XDUT  VDD VSS CLK RST D RDY P1 P1B P1D P1DB P2 P2B P2D P2DB CK RSTL
+XDUT  VDD VSS CLK RST D DB RDY P1 P1B P1D P1DB P2 P2B P2D P2DB CK RSTL
 +     RSTI RSTIB DP DPB DN DNB  ts_clkgen
 XCMP  VDD VSS INP INN CK RSTL D DB RDY  ts_comparator
 
@@ -105,17 +105,19 @@ let p2_min_ns  = 1e9*p2_min
 let p1d_lag_ns = 1e9*p1d_lag
 let p2d_lag_ns = 1e9*p2d_lag
 
-* comparator clock and DAC phases in enabled cycles
+* comparator clock and DAC phases in enabled cycles; a CK pulse that an
+* asserted reset cuts short does not count for its width
 let dac = v(dp) + v(dn)
 let ck_after_p1d = 1
 let ck_to_p2     = 1
-let ck_before_p1 = 1
+let ck_after_p1  = 1
+let ck_width     = 1
 let rdy_to_p2d   = 1
 let dac_lag      = 0
 let dac_to_p1    = 1
 let n = 1
 while n le 24
-  let t0 = (n + 0.25)*tclk
+  let t0 = (n + 0.75)*tclk
   let t1 = t0 + tclk
   meas tran ckmax max v(ck) from=$&t0 to=$&t1 > /dev/null
   if ckmax gt half
@@ -130,7 +132,11 @@ while n le 24
     meas tran p1r  when v(p1)=$&half  rise=1 td=$&ckr > /dev/null
     let ck_after_p1d = min(ck_after_p1d, ckr-p1df)
     let ck_to_p2     = min(ck_to_p2, p2r-ckr)
-    let ck_before_p1 = min(ck_before_p1, p1r-ckf)
+    meas tran rlmax max v(rstl) from=$&ckr to=$&ckf > /dev/null
+    if rlmax lt half
+      let ck_after_p1 = min(ck_after_p1, ckf-p1r)
+      let ck_width    = min(ck_width, ckf-ckr)
+    end
     let rdy_to_p2d   = min(rdy_to_p2d, p2dr-rdyr)
     let dac_lag      = max(dac_lag, dacr-p2dr)
     let dac_to_p1    = min(dac_to_p1, p1r-dacf)
@@ -139,7 +145,8 @@ while n le 24
 end
 let ck_after_p1d_ns = 1e9*ck_after_p1d
 let ck_to_p2_ns     = 1e9*ck_to_p2
-let ck_before_p1_ns = 1e9*ck_before_p1
+let ck_after_p1_ns  = 1e9*ck_after_p1
+let ck_width_ns     = 1e9*ck_width
 let rdy_to_p2d_ns   = 1e9*rdy_to_p2d
 let dac_lag_ns      = 1e9*dac_lag
 let dac_to_p1_ns    = 1e9*dac_to_p1
@@ -235,7 +242,8 @@ echo "p1d_lag_ns = $&p1d_lag_ns"
 echo "p2d_lag_ns = $&p2d_lag_ns"
 echo "ck_after_p1d_ns = $&ck_after_p1d_ns"
 echo "ck_to_p2_ns = $&ck_to_p2_ns"
-echo "ck_before_p1_ns = $&ck_before_p1_ns"
+echo "ck_after_p1_ns = $&ck_after_p1_ns"
+echo "ck_width_ns = $&ck_width_ns"
 echo "rdy_to_p2d_ns = $&rdy_to_p2d_ns"
 echo "dac_lag_ns = $&dac_lag_ns"
 echo "dac_to_p1_ns = $&dac_to_p1_ns"

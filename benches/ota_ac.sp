@@ -1,21 +1,23 @@
 * ============================================================================
 * ota_ac.sp   Loop gain of both integrators in P1 and P2
 * ============================================================================
-* Both integrators are built as they stand in the modulator, with integrator
-* 2's sampler between them, so every OTA sees its real feedback network and
-* its real next stage. Switches are real devices whose gates sit on bench
-* rails. Phase P2 is run first and phase P1 second on the same two OTAs, so
-* a mismatch sample is judged on one pair of OTAs.
+* Both integrators are built from the modulator's own cells and capacitor
+* sizes, with integrator 2's sampler between them and the comparator behind
+* them, so every OTA sees its real feedback network and its real next stage.
+* Switch gates sit on bench rails. Phase P2 is run first and phase P1 second
+* on the same two OTAs, so a mismatch sample is judged on one pair of OTAs.
 
 * ----------------------------------------------------------------------------
-* Levels and capacitors
+* Levels
 * ----------------------------------------------------------------------------
 .param vrefp=0.85 vrefn=0.25 vrefx=0.45 vcmo=0.55 vcmi=0.30
 .param rsrc=1k
-.param w_ci1=44.7u  w_cs1=25.8u w_cd1=19.97u
-.param w_ci2=25.8u  w_cs2=18.23u w_cd2=11.52u
 .param lbreak=1e12
 .param rhold=10meg
+
+* The capacitor sizes ws1 to wi2 come from the modulator
+.include ip/ts_modulator.sp
+.include ip/ts_integrator.sp
 
 * ----------------------------------------------------------------------------
 * Supplies, references and phase rails
@@ -37,7 +39,8 @@ RCO   vcmo_s vcmo {rsrc}
 VCI   vcmi_s 0 {vcmi}
 RCI   vcmi_s vcmi {rsrc}
 
-* Phase rails start in P2 with D = 1 and are swapped to P1 by the control block.
+* Phase rails start in P2 with D = 1 and are swapped to P1 by the control
+* block. The delayed phases share the rails of their phases.
 VPH1  ph1  0 0
 VPH1B ph1b 0 {vdd}
 VPH2  ph2  0 {vdd}
@@ -57,37 +60,22 @@ VRSTB rstb 0 {vdd}
 XBIAS vddb 0 vrefp vrefn ib1 ib2 bias_vcmo bias_vcmi ts_bias
 
 * ----------------------------------------------------------------------------
-* Switches
-* ----------------------------------------------------------------------------
-.subckt swn a b g
-XM a g b 0 sg13_lv_nmos w=1u l=0.13u
-.ends
-.subckt swp a b gb vdd
-XM a gb b vdd sg13_lv_pmos w=2u l=0.13u
-.ends
-.subckt swt a b g gb vdd
-XMN a g  b 0   sg13_lv_nmos w=1u l=0.5u
-XMP a gb b vdd sg13_lv_pmos w=2u l=0.5u
-.ends
-
-* ----------------------------------------------------------------------------
 * Integrator 1
 * ----------------------------------------------------------------------------
+* Loop probes for Tian's method sit between the OTA inputs and the summing
+* nodes: a series voltage source and a shunt current source in each input
+* lead, driven in antiphase, give the differential loop gain
+* T = (Tv Ti - 1)/(Tv + Ti + 2) from two runs.
 XOTA1 vdd1 0 f1p f1n o1p o1n ib1 vcmo ph1 ph1b ph2 ph2b ts_ota
-
-* Loop probes for Tian's method: a series voltage source and a shunt current
-* source in each input lead, driven in antiphase, give the differential loop
-* gain T = (Tv Ti - 1)/(Tv + Ti + 2) from two runs.
 VZ1P  f1p r1p dc 0 ac 0.5
 VZ1N  r1n f1n dc 0 ac 0.5
 IZ1P  0 r1p dc 0 ac 0
 IZ1N  r1n 0 dc 0 ac 0
 
-* integrating capacitors, bottom plate on the output
-XCI1P r1p o1n cap_cmim w={w_ci1} l={w_ci1}
-XCI1N r1n o1p cap_cmim w={w_ci1} l={w_ci1}
-CPI1P o1n 0 150f
-CPI1N o1p 0 150f
+XI1   vdd1 0 r1p r1n o1p o1n vrefp vrefn vcmo vcmi ph1 ph1 ph1b ph2 rst rstb
++     dp dpb dn dnb ts_integrator wi={wi1} wd={wd1}
+XS1   vdd1 0 vrefx vrefx r1n r1p vcmi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b ts_sampler
++     wc={ws1} lc={ws1}
 
 * DC feedback through the break inductors, shifted to the input common mode
 LDC1P o1n l1p {lbreak}
@@ -95,115 +83,38 @@ VDC1P l1p r1p {vcmo-vcmi}
 LDC1N o1p l1n {lbreak}
 VDC1N l1n r1n {vcmo-vcmi}
 
-* reset switches, open
-XRS1P r1p vcmi rst swn
-XRS1N r1n vcmi rst swn
-XRO1P o1p vcmo rst rstb vdd swt
-XRO1N o1n vcmo rst rstb vdd swt
+* The sampler's left plates float in P2, so they get a path for the
+* operating point that is open at every analysis frequency
+RSH1  xs1.lp vrefx 1g
 
-* sampler 1: sampling capacitors and their switches
-XCS1P s1rp s1lp cap_cmim w={w_cs1} l={w_cs1}
-XCS1N s1rn s1ln cap_cmim w={w_cs1} l={w_cs1}
-CPS1P s1lp 0 50f
-CPS1N s1ln 0 50f
-XS1AP s1rp r1p  ph2 swn
-XS1AN s1rn r1n  ph2 swn
-XS1BP s1rp vcmi ph1 swn
-XS1BN s1rn vcmi ph1 swn
-XS1CP s1lp vrefx ph1 ph1b vdd swt
-XS1CN s1ln vrefx ph1 ph1b vdd swt
-XS1DP s1lp sh1  ph2 ph2b vdd swt
-XS1DN s1ln sh1  ph2 ph2b vdd swt
-RSH1  sh1 vrefx 1g
-
-* DAC 1
-XCD1P d1rp d1lp cap_cmim w={w_cd1} l={w_cd1}
-XCD1N d1rn d1ln cap_cmim w={w_cd1} l={w_cd1}
-CPD1P d1lp 0 30f
-CPD1N d1ln 0 30f
-XD1AP d1rp r1p  ph2 swn
-XD1AN d1rn r1n  ph2 swn
-XD1BP d1rp vcmi ph1 swn
-XD1BN d1rn vcmi ph1 swn
-XD1CP d1lp vcmo ph1 ph1b vdd swt
-XD1CN d1ln vcmo ph1 ph1b vdd swt
-XD1DP d1lp vrefp dpb vdd swp
-XD1DN d1ln vrefp dnb vdd swp
-XD1EP d1lp vrefn dn swn
-XD1EN d1ln vrefn dp swn
-
-* wire
-CW1RP r1p 0 10f
-CW1RN r1n 0 10f
-CW1OP o1p 0 30f
-CW1ON o1n 0 30f
-
-* ----------------------------------------------------------------------------
-* Sampler 2 between the integrators
-* ----------------------------------------------------------------------------
-XCS2P s2rp s2lp cap_cmim w={w_cs2} l={w_cs2}
-XCS2N s2rn s2ln cap_cmim w={w_cs2} l={w_cs2}
-CPS2P s2lp 0 25f
-CPS2N s2ln 0 25f
-XS2AP s2rp r2p  ph2 swn
-XS2AN s2rn r2n  ph2 swn
-XS2BP s2rp vcmi ph1 swn
-XS2BN s2rn vcmi ph1 swn
-XS2CP s2lp o1p  ph1 ph1b vdd swt
-XS2CN s2ln o1n  ph1 ph1b vdd swt
-XS2DP s2lp sh2  ph2 ph2b vdd swt
-XS2DN s2ln sh2  ph2 ph2b vdd swt
-RSH2  sh2 vcmo 1g
+CW1OP o1p 0 20f                                        $ modulator wire loads
+CW1ON o1n 0 20f
 
 * ----------------------------------------------------------------------------
 * Integrator 2
 * ----------------------------------------------------------------------------
-XOTA2 vdd2 0 f2p f2n o2p o2n ib2 vcmo ph1 ph1b ph2 ph2b ts_ota
+XS2   vdd2 0 o1p o1n r2n r2p vcmi ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b ts_sampler
++     wc={ws2} lc={ws2}
+RSH2  xs2.lp vcmo 1g
 
+XOTA2 vdd2 0 f2p f2n o2p o2n ib2 vcmo ph1 ph1b ph2 ph2b ts_ota
 VZ2P  f2p r2p dc 0 ac 0.5
 VZ2N  r2n f2n dc 0 ac 0.5
 IZ2P  0 r2p dc 0 ac 0
 IZ2N  r2n 0 dc 0 ac 0
 
-XCI2P r2p o2n cap_cmim w={w_ci2} l={w_ci2}
-XCI2N r2n o2p cap_cmim w={w_ci2} l={w_ci2}
-CPI2P o2n 0 50f
-CPI2N o2p 0 50f
+XI2   vdd2 0 r2p r2n o2p o2n vrefp vrefn vcmo vcmi ph1 ph1 ph1b ph2 rst rstb
++     dp dpb dn dnb ts_integrator wi={wi2} wd={wd2}
 
 LDC2P o2n l2p {lbreak}
 VDC2P l2p r2p {vcmo-vcmi}
 LDC2N o2p l2n {lbreak}
 VDC2N l2n r2n {vcmo-vcmi}
 
-XRS2P r2p vcmi rst swn
-XRS2N r2n vcmi rst swn
-XRO2P o2p vcmo rst rstb vdd swt
-XRO2N o2n vcmo rst rstb vdd swt
-
-* DAC 2
-XCD2P d2rp d2lp cap_cmim w={w_cd2} l={w_cd2}
-XCD2N d2rn d2ln cap_cmim w={w_cd2} l={w_cd2}
-CPD2P d2lp 0 10f
-CPD2N d2ln 0 10f
-XD2AP d2rp r2p  ph2 swn
-XD2AN d2rn r2n  ph2 swn
-XD2BP d2rp vcmi ph1 swn
-XD2BN d2rn vcmi ph1 swn
-XD2CP d2lp vcmo ph1 ph1b vdd swt
-XD2CN d2ln vcmo ph1 ph1b vdd swt
-XD2DP d2lp vrefp dpb vdd swp
-XD2DN d2ln vrefp dnb vdd swp
-XD2EP d2lp vrefn dn swn
-XD2EN d2ln vrefn dp swn
-
-* comparator inputs, assumed gate load
-CCMP  o2p 0 20f
-CCMN  o2n 0 20f
-
-CW2RP r2p 0 10f
-CW2RN r2n 0 10f
-CW2OP o2p 0 30f
-CW2ON o2n 0 30f
+* The comparator is held in precharge, as it is through P1
+XCMP  vdd2 0 o2p o2n 0 vdd2 cd cdb crdy ts_comparator
+CW2OP o2p 0 20f
+CW2ON o2n 0 20f
 
 * ----------------------------------------------------------------------------
 * CMFB operating point and common-mode injection

@@ -208,6 +208,8 @@ corners and the temperature range, far more than the 0.25 V that the
 architecture (Section 4) assumed, so Cs / Cdac is 1.25 rather than 3.4. With
 VREFX at 0.45 V and a 0.6 V DAC step the span maps to u between -0.70 and
 +0.59, inside the loop's stable range. The capacitors are listed below.
+Their sides are set once, at file level in ts_modulator.sp, and the
+integrator 1 and ota_ac testbenches take them from there.
 
 .. list-table:: Capacitors of the modulator
    :header-rows: 1
@@ -237,31 +239,145 @@ ts_bias makes both common-mode levels from the bench references with a
 VREFN + (VREFP - VREFN) / 12 = 0.30 V. In P1 the bottom plates of both Cdac
 go to VCMO and their top plates to VCMI, in both integrators, so the charge
 that Cdac carries in P2 also restores the OTA input common mode while the
-floating Cs carries none. During reset the input plates of Ci go to VCMI and
-the output plates to VCMO.
+floating Cs carries none. The string is a high-impedance source (about
+170 kOhm at VCMO), so nothing but switched capacitors with a balanced charge
+may load it.
 
 Switches at the 0.3 V nodes are short nMOS devices, which keep about 0.2 V
 of overdrive at slow_cold. Switches on mid-rail nodes (the sensor input, the
-shorted sampler plates, the Cdac bottom plates in P1 and the output reset)
-are transmission gates 0.5 um long, where the nMOS threshold is lower. The
-DAC switches connect VREFP through pMOS and VREFN through nMOS devices, both
-with full overdrive.
+shorted sampler plates, the Cdac bottom plates in P1 and the output short in
+reset) are transmission gates 0.5 um long, where the nMOS threshold is
+lower. The DAC switches connect VREFP through pMOS and VREFN through nMOS
+devices, both with full overdrive.
 
-2.3 Reset and the first bit
+The OTA's switched-capacitor common-mode feedback refreshes its 153 fF
+sensing capacitors from 153 fF refresh capacitors. At that ratio the output
+level settles by about half its error a cycle, so it settles within a reset
+of a few cycles even from an operating point, which leaves the charge of the
+sensing capacitors undefined.
+
+2.3 Clock generator
+-------------------
+
+ts_clkgen is written by hand from six gate subcircuits in the same file: an
+inverter, NOR2, NOR3, NAND3, a static latch with a clear input and clocked
+feedback, and an RC delay on rppd and cap_cmim (about 5 ns at typ). It has
+90 transistors, against 186 in the first cut. Its parts are listed below.
+
+.. list-table:: Parts of ts_clkgen
+   :header-rows: 1
+
+   * - Part
+     - Transistors
+     - Function
+   * - clock inverter
+     - 2
+     - CLKB for the latches and P1
+   * - reset synchroniser
+     - 18
+     - SR stage set in a CLK low phase once RST has fallen, and a latch that
+       passes the release on the next rising CLK edge as RSTI and RSTIB
+   * - enable
+     - 20
+     - two latches, the second opened by P1, giving RSTL one period after
+       RSTI
+   * - phases
+     - 20
+     - P1, P2 from NOR2 gates that wait for the other delayed phase, and
+       P1D, P2D one RC delay later, each with its complement
+   * - comparator clock
+     - 6
+     - CK = NOR(P1, P1D, RSTL)
+   * - DAC phases
+     - 24
+     - PG = P2D while RDY is high or RSTL is asserted, and cross-coupled
+       NAND3 gates that give DP or DN by D and DB, break before make
+
+Each phase waits for the delayed copy of the other to fall and then lags its
+own delayed copy by one RC delay, so the gaps between P1 and P2 and between
+P1D and P2D are two RC delays. The clkgen_reset bench (schematic) gives the
+figures below.
+
+.. list-table:: Timing of ts_clkgen (clkgen_reset bench, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Least gap (ns)
+     - P1D lag (ns)
+     - Shortest CK pulse (ns)
+     - Reset errors
+   * - typ
+     - 11.1
+     - 6.1
+     - 505.6
+     - 0
+   * - slow_cold
+     - 16.5
+     - 8.9
+     - 507.8
+     - 0
+   * - fast_hot
+     - 8.4
+     - 4.9
+     - 504.5
+     - 0
+
+CK rises once P1D has fallen and falls with the next P1, so the comparator
+decides after the sampling switches open and precharges at the start of P1,
+10 ns after the CLK edge. RDY therefore stays high until P2D has fallen, and
+the DAC gate needs no hold term. The comparator's precharge used to fall on
+the CLK edge itself, in the same few hundred picoseconds as the whole clock
+tree, and that burst stopped the simulator (design failures, Section 2.2).
+
+2.4 Reset and the first bit
 ---------------------------
 
-RST sets both flops of the synchroniser directly, so the integrators are
-held at once. The release passes through both flops on rising CLK edges, so
-it lands at the start of a P1. A third flop delays the comparator enable by
-one more period, so the first comparator clock after release is lost, and
-its output RSTL holds the comparator's SR latch at D = 0 until then. The
-first P2 therefore applies y = -1 whatever D was when RST was asserted.
+RST clears every stage of the synchroniser and the enable at once, so the
+integrators are held without a clock. Once RST has fallen, the SR stage is
+set in the next CLK low phase and the release passes on the following
+rising CLK edge, so RSTI falls at the start of a P1. A metastable SR stage
+has the whole low phase to settle before it is sampled. The enable latches
+delay RSTL by one more period, so the first comparator clock after release
+is lost and the comparator's SR latch holds D = 0 until then. The first P2
+therefore applies y = -1 whatever D was when RST was asserted. The second
+enable latch opens with P1, so RSTL falls while P1 holds CK low, and no
+short comparator clock follows the release.
 
-2.4 Whole-IP simulation
+During reset the input plates of Ci go to VCMI and the two outputs of each
+integrator are shorted to each other. The common-mode feedback alone sets
+the output level, and VCMO stays its reference and is never driven. RST must
+be held for 8 cycles after power-up so that the feedback settles. The
+bitstream bench holds it as long from its operating point and prints how far
+both levels lie from VCMO and VCMI at the end of each reset, together with
+the error of the output and input levels. At typ (schematic) the worst of
+both resets is 5.6 mV, on the output level.
+
+2.5 Whole-IP simulation
 -----------------------
 
-The whole IP runs in ngspice from reset for 256 cycles at each corner. Time
-points are forced every 1 ns for 25 ns after each clock edge, because
-without them the simulation stops with 'timestep too small' within 5 to 30
-cycles (see the design failures). The forced points raise the CPU time of a
-cycle by about half.
+The whole IP runs in ngspice from reset for 256 cycles at each corner. A
+short search run finds a cycle with D = 1 and measures the delays of the
+phase edges behind the CLK edges, and the measured run asserts RST in that
+cycle. Time points are forced every 1 ns from 1.5 ns before to 2.5 ns after
+each CLK edge, each reset edge and each phase edge. Without them ngspice
+stops with 'timestep too small' within some tens of cycles (design failures,
+Section 2.2).
+
+The profile below compares 30-cycle runs at typ from reset (schematic), the
+first cut with its forced points through 25 ns after each CLK edge and the
+present circuit with the bench's forced points, and gives the whole
+bitstream bench at typ. Each is one ngspice thread on the same machine.
+
+PROFILE_TABLE
+
+The cut came from three places. The clock generator lost 96 of its 186
+transistors, which cuts the cost of each Newton iteration by about a
+quarter. The forced points now cover the bursts alone, 16 ns of each half
+period instead of 25 ns. The reset no longer fights the bias string, so
+fewer steps are rejected after release. The whole-IP run still takes about
+twice the 480 s of one thread that the architecture allows, because each
+accepted point costs about 6.5 ms, nearly all of it in evaluating the PSP
+devices, and the forced points hold about 400 of the 550 points a cycle. The
+bitstream_points row bounds the accepted points a cycle at 250, where the
+run would fit 480 s at that cost, and the bench prints its CPU seconds
+beside it.

@@ -10,10 +10,12 @@ Design Review of the Temperature Sensor IP
 ===========
 
 The architecture ("Temperature Sensor IP on SG13G2: Architecture") was
-reviewed before design work, and a second reading of it added two cases. The
-table below lists each finding with its failing case, its severity, the fix
-taken and the bench, row or pending item that covers it. A finding whose
-part is not built yet names the pending row that will carry it.
+reviewed before design work, and a second reading of it added two cases.
+The review of the first cut added cases 15 to 22, of which those on the
+modulator (16, 21 and 22) are listed here. The table below lists each
+finding with its failing case, its severity, the fix taken and the bench,
+row or pending item that covers it. A finding whose part is not built yet
+names the pending row that will carry it.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -42,8 +44,8 @@ part is not built yet names the pending row that will carry it.
    * - 3
      - Reset released into P2. The first bit depends on edge skew.
      - medium
-     - ts_clkgen releases RSTI at a CLK rising edge through two flip-flops
-       and suppresses the first comparator clock.
+     - ts_clkgen releases RSTI at a CLK rising edge through an SR stage
+       and a latch, and suppresses the first comparator clock.
      - row clkgen_reset (release_in_p1, first_ck_suppressed and
        first_dac_is_dn counted in reset_errors) at every corner. The
        model agreement row is pending with the model.
@@ -51,8 +53,8 @@ part is not built yet names the pending row that will carry it.
      - Shorted Ci parks the OTA inputs at 0.55 V, where the pMOS pair has
        no tail headroom at slow_cold.
      - high
-     - Reset ties the input plates of Ci to VCMI and the output plates to
-       VCMO (ts_integrator).
+     - Reset ties the input plates of Ci to VCMI and shorts the two
+       outputs, whose level the common-mode feedback sets (ts_integrator).
      - row density at slow_cold, which runs from reset; g1cm_v and g2cm_v
        printed by bitstream.
    * - 5
@@ -127,3 +129,29 @@ part is not built yet names the pending row that will carry it.
        asserts RST while D = 1 before the measured window.
      - rows comparator_reset and clkgen_reset, the bitstream bench
        (reset_cycle) and row function_typical.
+   * - 16
+     - Reset tied the integrator outputs to VCMO, the common-mode
+       feedback's own reference, and the OTA dragged the bias string: the
+       outputs sat at 0.11 V and the inputs at 0.23 V in reset.
+     - high
+     - Reset shorts the outputs to each other and leaves their level to the
+       feedback, whose refresh capacitors now equal its sensing ones. RST
+       is held 8 cycles after power-up.
+     - row reset_levels (both levels within 20 mV of VCMO and VCMI at the
+       end of each reset) of the project's configuration, at every corner.
+   * - 21
+     - The whole-IP run took 1,371 to 1,807 s of one thread a corner
+       against 480 s, with 186 transistors in ts_clkgen and time points
+       forced through 25 ns after each clock edge.
+     - medium
+     - ts_clkgen hand-written with 90 transistors, the comparator's
+       precharge moved off the CLK edge, forced points kept only through
+       the switching bursts. The run still misses 480 s.
+     - row bitstream_points (accepted time points a cycle), with the CPU
+       seconds printed beside it.
+   * - 22
+     - ota_ac rebuilt the integrator network with its own capacitor sizes.
+     - low
+     - ota_ac instantiates ts_ota, ts_integrator, ts_sampler and
+       ts_comparator with the sizes set in ts_modulator.sp.
+     - rows ota1_phase_margin, ota2_phase_margin and ota_cm_phase_margin.

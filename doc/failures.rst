@@ -70,35 +70,35 @@ with VREFX at 0.45 V.
 2.2 Whole-IP transient stops with 'timestep too small'
 ------------------------------------------------------
 
-The whole IP stopped after 5 to 30 cycles with 'timestep too small', always
-within a few nanoseconds of a clock edge. The node that ngspice names is the
-first node in its matrix, so it says nothing of the cause. The failure moved
-with any change of options, temperature or netlist, and it stayed with gear
-and trapezoidal integration, KLU and the sparse solver, relaxed tolerances,
-a smaller maximum step, estimated wire loads on every net of the leaf cells,
-a supply fed as a Norton source, the decoupling capacitor removed, the
-comparator's inputs driven from the testbench, and the sensor replaced by a
-source. The kit's MOS model has no voltage limiting in its Verilog-A
-source, which is the likely reason that Newton's iteration, once it fails
-across an edge, does not recover at smaller steps.
+The whole IP stopped after 5 to 30 cycles with 'timestep too small'. Every
+stop came in a switching burst: at a CLK edge, 4 to 11 ns behind one where
+the RC delays of ts_clkgen place the phase edges, or at a reset edge. The
+step before the burst converged, the first step across it did not, and no
+retry converged down to a step of 6e-20 s. After the stop every device of
+the circuit reports NaN. The node that ngspice names is only the first node
+of its matrix.
 
-The fix is in the benches. Time points are forced every 1 ns for 25 ns
-after each clock edge by a source that drives only a resistor. Runs of 40
-cycles at 27, 27.01 and 27.02 C, which all stopped without them, passed with
-points every 0.2, 0.5 and 1 ns, and the whole IP then ran from reset at all
-three corners. The forced points add about half to the CPU time of a
-cycle. Sparser points (every 2 ns for 12 ns) passed the same 40-cycle runs
-but stopped the whole-IP run at typ after 60 cycles and at fast_hot after 8,
-so the denser set stays. In the integrator 1 bench a shorter window of 12 ns
-made each run slower rather than faster.
+The first failure is an ordinary failure of Newton's iteration on a step of
+0.4 to 0.8 ns across a burst. It becomes fatal because ngspice evaluates the
+kit's PSP devices, which are compiled through OSDI, at the last iterate, and
+a rejected step does not reset it, so every retry starts from the failed
+iterate. The PSP model alone gave no NaN in a transient over random biases
+of up to 60 V, and the stops stayed with rppd and cap_cmim replaced by ideal
+elements and with the model's induced gate noise switched off. The burst
+that failed most often was the comparator's. Runs at a relative tolerance of
+1e-3, which stopped within 4 to 26 cycles, ran 40 cycles without a stop
+once the comparator was replaced by sources. The clock generator and
+comparator alone stopped after 83 cycles while the comparator precharged on
+the rising CLK edge, and ran 300 cycles once the precharge moved 10 ns
+behind that edge or came from an ideal clock.
 
-The integrator 1 bench stopped in 6 of its 30 mismatch
-samples. With points every 1 ns it still stopped in one sample at a clock
-edge, and in another its operating point failed, most likely on the
-bistable flops of ts_clkgen. It now forces points every 0.25 ns for
-the first 5 ns of each edge, and starts from rest with a supply ramp (uic),
-so that no operating point is needed. All 30 samples and the three corners
-then ran.
+The comparator now precharges with P1, away from the CLK edge (Section
+3.3). That alone left one stop in 21 cycles. Time points are therefore still
+forced every 1 ns, but only through each burst: from 1.5 ns before to 2.5 ns
+after the CLK edges, the reset edges and the phase edges, whose delays the
+short search run of the bitstream bench measures at each corner. The
+integrator 1 bench, with no comparator, runs at every corner without forced
+points, so the forced points now exist in one form, in the bitstream bench.
 
 2.3 Cs loads the sensor at fast_hot (open)
 ------------------------------------------
@@ -121,6 +121,53 @@ of the cell) is left to the work that closes the corners.
 The 1 ms ramp of the start-up bench stopped with 'timestep too small' near
 0.8 ms of the ramp at slow_cold and fast_hot. A maximum step
 of 50 ns on that ramp lets both corners finish.
+
+2.5 Reset dragged the common-mode levels
+----------------------------------------
+
+The operating point and every reset put the integrator outputs at 0.11 V
+and the OTA inputs at 0.23 V (bitstream bench, typ, schematic). The reset
+switches tied the outputs to VCMO, the reference of the OTA's own
+common-mode feedback, so in reset the feedback referenced the node that it
+drove, and the string in ts_bias (about 170 kOhm at VCMO) gave way to the
+OTA's unbalanced output current. VCMI moved with it. After release the
+outputs needed more than 20 cycles to come within 20 mV of 0.55 V. The reset
+now shorts OUTP to OUTN and leaves the common mode to the feedback, and the
+input plates of Ci still go to VCMI. Nothing drives VCMO any more.
+
+2.6 Common-mode feedback slow to settle from power-up
+-----------------------------------------------------
+
+The switched-capacitor feedback holds the output level as charge on its
+sensing capacitors, which an operating point leaves undefined: the first
+operating point with the differential reset put the outputs at 0.86 V. With
+56 fF of refresh against 153 fF of sensing, the level settled by about 0.8
+a cycle, too slowly for a reset of a few cycles. The refresh capacitors are
+now 153 fF, equal to the sensing ones, which brought the outputs from 0.86 V
+to within 7 mV of 0.55 V in 8 cycles (30-cycle run, typ, schematic). RST is
+held for 8 cycles from power-up, and the bitstream bench does the same from
+its operating point.
+
+2.7 A short comparator clock after the enable
+---------------------------------------------
+
+Once the comparator clock was to fall with P1 rather than with CLK, the
+enable latch, clocked by CLK, released RSTL 10 ns before P1 rose in the first
+enabled cycle. CK would then have risen for those 10 ns and changed D just
+after the CLK edge on which the bitstream is sampled. The enable latch is now
+clocked by P1, so RSTL falls while P1 holds CK low. The clock generator
+bench prints the shortest CK pulse, 504 to 508 ns at the three corners.
+
+2.8 Stability bench with its own capacitor sizes
+------------------------------------------------
+
+The ota_ac bench rebuilt the integrator network with its own sizes (Cs1
+25.8 um square against the modulator's 22.35 um), so a change of the
+modulator did not reach the stability rows. The OTA now sits beside
+ts_integrator rather than inside it, and the bench instantiates ts_ota,
+ts_integrator, ts_sampler and ts_comparator with the capacitor sizes that
+ts_modulator.sp defines at file level. The loop probes sit between each OTA
+and its network.
 
 3. Blocks of the first cut
 ==========================

@@ -1,42 +1,41 @@
 * ============================================================================
-* ts_integrator.sp   Switched-capacitor integrator with one-bit DAC
+* ts_integrator.sp   Capacitor network of a switched-capacitor integrator
 * ============================================================================
-* VGP and VGN are the OTA inputs, where a ts_sampler's outputs land. For
-* D = 1 the DAC plate on VGP goes to VREFN and the one on VGN to VREFP, which
-* lowers OUTP - OUTN by VDAC Cdac / Ci. During reset every Ci has its input
-* plate at VCMI and its output plate at VCMO: a short would park the pMOS
-* pair's gates at 0.55 V, where its tail has no headroom at slow_cold.
+* The OTA is placed beside this cell, with its inputs on VGP and VGN, so that
+* the stability testbench can break the loop between the two. For D = 1 the
+* DAC plate on VGP goes to VREFN and the one on VGN to VREFP, which lowers
+* OUTP - OUTN by VDAC Cdac / Ci.
 
-.subckt ts_integrator VDD VSS VGP VGN OUTP OUTN IBIAS VREFP VREFN VCMO VCMI
-+ P1 P1B P1D P1DB P2 P2B RSTI RSTIB DP DPB DN DNB
-+ wi=45.6u li=45.6u wd=20.4u ld=20.4u
+.subckt ts_integrator VDD VSS VGP VGN OUTP OUTN VREFP VREFN VCMO VCMI
++ P1 P1D P1DB P2 RSTI RSTIB DP DPB DN DNB wi=44.7u wd=19.95u
 
 * ----------------------------------------------------------------------------
-* Amplifier and integrating capacitors
+* Integrating capacitors
 * ----------------------------------------------------------------------------
-XOTA  VDD VSS VGP VGN OUTP OUTN IBIAS VCMO P1 P1B P2 P2B ts_ota
-XCIP  VGP OUTN cap_cmim w={wi} l={li}
-XCIN  VGN OUTP cap_cmim w={wi} l={li}
-CBIP  OUTN VSS {0.05*1.5e-3*wi*li}                     $ estimated bottom-plate parasitic, 5%
-CBIN  OUTP VSS {0.05*1.5e-3*wi*li}
+XCIP  VGP OUTN cap_cmim w={wi} l={wi}
+XCIN  VGN OUTP cap_cmim w={wi} l={wi}
+CBIP  OUTN VSS {0.05*1.5e-3*wi*wi}                     $ estimated bottom-plate parasitic, 5%
+CBIN  OUTP VSS {0.05*1.5e-3*wi*wi}
 
 * ----------------------------------------------------------------------------
-* Reset to the two common-mode levels
+* Reset
 * ----------------------------------------------------------------------------
-XRGP  VGP RSTI VCMI VSS sg13_lv_nmos w=1u l=0.13u      $ 0.3 V node
-XRGN  VGN RSTI VCMI VSS sg13_lv_nmos w=1u l=0.13u
-XROPN OUTP RSTI  VCMO VSS sg13_lv_nmos w=2u l=0.5u     $ mid-rail: L = 0.5 um for a lower threshold
-XROPP OUTP RSTIB VCMO VDD sg13_lv_pmos w=4u l=0.5u
-XRONN OUTN RSTI  VCMO VSS sg13_lv_nmos w=2u l=0.5u
-XRONP OUTN RSTIB VCMO VDD sg13_lv_pmos w=4u l=0.5u
+* The input plates go to VCMI, because a short across Ci would park the pMOS
+* pair's gates at 0.55 V, where its tail has no headroom at slow_cold. The
+* outputs are shorted to each other, never tied to VCMO, so the common-mode
+* feedback sets their level and never drives its own reference.
+XRGP  VGP  RSTI  VCMI VSS sg13_lv_nmos w=1u l=0.13u    $ 0.3 V node
+XRGN  VGN  RSTI  VCMI VSS sg13_lv_nmos w=1u l=0.13u
+XROSN OUTP RSTI  OUTN VSS sg13_lv_nmos w=2u l=0.5u     $ mid-rail: L = 0.5 um for a lower threshold
+XROSP OUTP RSTIB OUTN VDD sg13_lv_pmos w=4u l=0.5u
 
 * ----------------------------------------------------------------------------
 * DAC capacitors
 * ----------------------------------------------------------------------------
-XCDP  TP BP cap_cmim w={wd} l={ld}
-XCDN  TN BN cap_cmim w={wd} l={ld}
-CBDP  BP VSS {0.05*1.5e-3*wd*ld}
-CBDN  BN VSS {0.05*1.5e-3*wd*ld}
+XCDP  TP BP cap_cmim w={wd} l={wd}
+XCDN  TN BN cap_cmim w={wd} l={wd}
+CBDP  BP VSS {0.05*1.5e-3*wd*wd}
+CBDN  BN VSS {0.05*1.5e-3*wd*wd}
 
 * Top plates: VCMI in P1, virtual ground in P2
 XDTCP TP P1 VCMI VSS sg13_lv_nmos w=1u l=0.13u

@@ -6,20 +6,22 @@
 * over to the opposite OTA input, so both integrators are non-inverting for
 * their input and inverting for the DAC.
 
-.subckt ts_modulator VDD VSS VIN VREFX VREFP VREFN CLK RST BS
-
 * ----------------------------------------------------------------------------
-* Capacitor sizes                      Cs1 0.75 pF, Cdac1 0.6 pF, Ci1 3.0 pF
-*                                      Cs2 0.5 pF, Cdac2 0.2 pF,   Ci2 1.0 pF
+* Capacitor sizes
 * ----------------------------------------------------------------------------
+* Sides of the square cap_cmim, at file level so that the testbenches take
+* the same values.            Cs1 0.75 pF, Cdac1 0.6 pF, Ci1 3.0 pF
+*                             Cs2 0.5 pF,  Cdac2 0.2 pF, Ci2 1.0 pF
 .param ws1 = 22.35u  wd1 = 19.95u  wi1 = 44.7u
 .param ws2 = 18.25u  wd2 = 11.5u   wi2 = 25.8u
+
+.subckt ts_modulator VDD VSS VIN VREFX VREFP VREFN CLK RST BS
 
 * ----------------------------------------------------------------------------
 * Bias, levels and clocks
 * ----------------------------------------------------------------------------
 XBIAS VDD VSS VREFP VREFN IB1 IB2 VCMO VCMI ts_bias
-XCLK  VDD VSS CLK RST D RDY P1 P1B P1D P1DB P2 P2B P2D P2DB CK RSTL RSTI RSTIB
+XCLK  VDD VSS CLK RST D DB RDY P1 P1B P1D P1DB P2 P2B P2D P2DB CK RSTL RSTI RSTIB
 +     DP DPB DN DNB ts_clkgen
 
 * ----------------------------------------------------------------------------
@@ -27,16 +29,18 @@ XCLK  VDD VSS CLK RST D RDY P1 P1B P1D P1DB P2 P2B P2D P2DB CK RSTL RSTI RSTIB
 * ----------------------------------------------------------------------------
 XS1   VDD VSS VIN VREFX G1N G1P VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB ts_sampler
 +     wc={ws1} lc={ws1}
-XI1   VDD VSS G1P G1N O1P O1N IB1 VREFP VREFN VCMO VCMI P1 P1B P1D P1DB P2 P2B
-+     RSTI RSTIB DP DPB DN DNB ts_integrator wi={wi1} li={wi1} wd={wd1} ld={wd1}
+XA1   VDD VSS G1P G1N O1P O1N IB1 VCMO P1 P1B P2 P2B ts_ota
+XI1   VDD VSS G1P G1N O1P O1N VREFP VREFN VCMO VCMI P1 P1D P1DB P2 RSTI RSTIB
++     DP DPB DN DNB ts_integrator wi={wi1} wd={wd1}
 
 * ----------------------------------------------------------------------------
 * Integrator 2
 * ----------------------------------------------------------------------------
 XS2   VDD VSS O1P O1N G2N G2P VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB ts_sampler
 +     wc={ws2} lc={ws2}
-XI2   VDD VSS G2P G2N O2P O2N IB2 VREFP VREFN VCMO VCMI P1 P1B P1D P1DB P2 P2B
-+     RSTI RSTIB DP DPB DN DNB ts_integrator wi={wi2} li={wi2} wd={wd2} ld={wd2}
+XA2   VDD VSS G2P G2N O2P O2N IB2 VCMO P1 P1B P2 P2B ts_ota
+XI2   VDD VSS G2P G2N O2P O2N VREFP VREFN VCMO VCMI P1 P1D P1DB P2 RSTI RSTIB
++     DP DPB DN DNB ts_integrator wi={wi2} wd={wd2}
 
 * ----------------------------------------------------------------------------
 * Quantizer

@@ -84,10 +84,10 @@ XCCP   CMC   OUTP  cap_cmim w=10u l=10u                      $ 153 fF sensing
 XCCN   CMC   OUTN  cap_cmim w=10u l=10u
 CPCP   OUTP  VSS   7.5f                                      $ estimated bottom-plate parasitic
 CPCN   OUTN  VSS   7.5f                                      $ estimated bottom-plate parasitic
-XCRP   RTP   RBP   cap_cmim w=6u  l=6u                       $ 56 fF refresh: about 3 cycles per e-fold
-XCRN   RTN   RBN   cap_cmim w=6u  l=6u
-CPRP   RBP   VSS   2.7f                                      $ estimated bottom-plate parasitic
-CPRN   RBN   VSS   2.7f                                      $ estimated bottom-plate parasitic
+XCRP   RTP   RBP   cap_cmim w=10u l=10u                      $ 153 fF refresh, equal to sensing: settles from power-up within reset
+XCRN   RTN   RBN   cap_cmim w=10u l=10u
+CPRP   RBP   VSS   7.5f                                      $ estimated bottom-plate parasitic
+CPRN   RBN   VSS   7.5f                                      $ estimated bottom-plate parasitic
 
 XSN1P  RBP   P1  VCMO VSS sg13_lv_nmos w=0.5u l=0.5u         $ L=0.5: lower threshold at 0.55 V, slow_cold
 XSP1P  RBP   P1B VCMO VDD sg13_lv_pmos w=1u   l=0.5u

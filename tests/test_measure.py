@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import density, offset, psrr, startup, supply, trim
+from measure import density, levels, offset, psrr, startup, supply, trim
 from measure.data import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -594,3 +594,83 @@ def test_offset_cli(tmp_path):
 
     result = run_cli("offset", "integrator1.dat", *OFFSET_ARGS, "--cycles", 40, signoff_dir=tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Reset levels
+# ----------------------------------------------------------------------------
+# Two resets end at 2 us and 7 us. Each level is a target plus a step that
+# changes at 1.5 us and 6.5 us, so the value 10 ns ahead of each RSTI fall is
+# exact. Integrator 2's output rises 50 mV after the first release, which
+# must not count.
+
+VCMO, VCMI = 0.55, 0.30
+
+
+def reset_run(path, first, second, columns=levels.COLUMNS):
+    time = time_grid(10e-9, 9e-6, [1.51e-6, 1.999e-6, 2.001e-6, 2.002e-6, 2.008e-6, 6.51e-6, 6.999e-6, 7.001e-6])
+    rsti = pwl(time, [(0, VDD), (1.999e-6, VDD), (2.001e-6, 0), (4.999e-6, 0), (5.001e-6, VDD),
+                      (6.999e-6, VDD), (7.001e-6, 0)])
+
+    def level(target, name):
+        one, two = first.get(name, 0.0), second.get(name, 0.0)
+        return target + pwl(time, [(0, 0), (1.5e-6, 0), (1.51e-6, one), (6.5e-6, one), (6.51e-6, two)])
+
+    o1 = level(VCMO, "o1cm")
+    o2 = level(VCMO, "o2cm") + pwl(time, [(0, 0), (2.002e-6, 0), (2.008e-6, 0.05), (4.8e-6, 0.05), (4.9e-6, 0)])
+    signal = {"rsti": rsti, "o1p": o1 + 0.1, "o1n": o1 - 0.1, "o2p": o2 - 0.03, "o2n": o2 + 0.03,
+              "g1cm": level(VCMI, "g1cm"), "g2cm": level(VCMI, "g2cm")}
+    return write_table(path, ["time", *columns], time, *(signal[name] for name in columns))
+
+
+def reset_figures(path):
+    return levels.reset_levels(read_table(path), VDD, VCMO, VCMI)
+
+
+def test_levels_known_deviations(tmp_path):
+    path = reset_run(tmp_path / "run.dat", {"o1cm": 0.012, "g2cm": -0.004}, {"o2cm": -0.007, "g1cm": 0.018})
+    values = reset_figures(path)
+    assert values["reset_o1cm_dv"] == approx(0.012)
+    assert values["reset_o2cm_dv"] == approx(-0.007)
+    assert values["reset_g1cm_dv"] == approx(0.018)
+    assert values["reset_g2cm_dv"] == approx(-0.004)
+    assert values["reset_cm_error_v"] == approx(0.018)
+    assert values["resets"] == 2
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    ({"o1cm": -0.03}, {"o1cm": 0.02}, -0.03),
+    ({"o1cm": 0.02}, {"o1cm": -0.03}, -0.03),
+    ({"g2cm": 0.011}, {"g2cm": 0.025}, 0.025),
+    ({"g2cm": 0.025}, {"g2cm": 0.011}, 0.025),
+])
+def test_levels_worst_reset_in_either_order(tmp_path, first, second, worst):
+    values = reset_figures(reset_run(tmp_path / "run.dat", first, second))
+    name = "reset_o1cm_dv" if "o1cm" in first else "reset_g2cm_dv"
+    assert values[name] == approx(worst)
+    assert values["reset_cm_error_v"] == approx(abs(worst))
+
+
+def test_levels_needs_reset_end(tmp_path):
+    path = reset_run(tmp_path / "run.dat", {}, {})
+    table = read_table(path)
+    columns = {name: table.column(name) for name in table.names}
+    columns["rsti"] = np.full(len(table), VDD)
+    write_table(path, list(columns), *columns.values())
+    with pytest.raises(MeasureError, match="never falls"):
+        reset_figures(path)
+
+
+def test_levels_needs_data_ahead_of_reset_end(tmp_path):
+    path = reset_run(tmp_path / "run.dat", {}, {})
+    table = read_table(path)
+    keep = table.scale >= 1.995e-6
+    write_table(path, table.names, *(table.column(name)[keep] for name in table.names))
+    with pytest.raises(MeasureError, match="no data 10 ns ahead"):
+        reset_figures(path)
+
+
+def test_levels_needs_every_column(tmp_path):
+    path = reset_run(tmp_path / "run.dat", {}, {}, columns=[name for name in levels.COLUMNS if name != "g2cm"])
+    with pytest.raises(MeasureError, match="no column 'g2cm'"):
+        reset_figures(path)
