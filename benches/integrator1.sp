@@ -9,8 +9,9 @@
 .param period = 1u
 .param edge0  = 0.5u
 
-* The supply ramps up and the run starts from rest (uic). An operating point
-* of the flops in ts_clkgen failed in some mismatch samples.
+* The supply ramps up and the run starts from rest (uic), because an
+* operating point of the first cut's clock generator failed in some
+* mismatch samples.
 VDD   VDDA 0 pwl(0 0 0.2u {vdd})
 RVDD  VDDA VDDI 1
 VSS   VSS  0 0

@@ -293,9 +293,9 @@ feedback, and an RC delay on rppd and cap_cmim (about 5 ns at typ). It has
      - PG = P2D while RDY is high or RSTL is asserted, and cross-coupled
        NAND3 gates that give DP or DN by D and DB, break before make
 
-Each phase waits for the delayed copy of the other to fall and then lags its
-own delayed copy by one RC delay, so the gaps between P1 and P2 and between
-P1D and P2D are two RC delays. The clkgen_reset bench (schematic) gives the
+Each phase rises one RC delay after the delayed copy of the other has
+fallen, and its own delayed copy follows it by one more RC delay, so the gaps
+between P1 and P2 and between P1D and P2D are two RC delays. The clkgen_reset bench (schematic) gives the
 figures below.
 
 .. list-table:: Timing of ts_clkgen (clkgen_reset bench, schematic)
@@ -327,7 +327,8 @@ decides after the sampling switches open and precharges at the start of P1,
 10 ns after the CLK edge. RDY therefore stays high until P2D has fallen, and
 the DAC gate needs no hold term. The comparator's precharge used to fall on
 the CLK edge itself, in the same few hundred picoseconds as the whole clock
-tree, and that burst stopped the simulator (design failures, Section 2.2).
+tree, and that burst stopped the simulator (Design Failures of the
+Temperature Sensor, Section 2.2).
 
 2.4 Reset and the first bit
 ---------------------------
@@ -348,9 +349,9 @@ integrator are shorted to each other. The common-mode feedback alone sets
 the output level, and VCMO stays its reference and is never driven. RST must
 be held for 8 cycles after power-up so that the feedback settles. The
 bitstream bench holds it as long from its operating point and prints how far
-both levels lie from VCMO and VCMI at the end of each reset, together with
-the error of the output and input levels. At typ (schematic) the worst of
-both resets is 5.6 mV, on the output level.
+the output and input levels of both integrators lie from VCMO and VCMI at
+the end of each reset. At typ (bitstream bench, schematic) the worst of both
+resets is 5.6 mV, on the output level.
 
 2.5 Whole-IP simulation
 -----------------------
@@ -360,24 +361,56 @@ short search run finds a cycle with D = 1 and measures the delays of the
 phase edges behind the CLK edges, and the measured run asserts RST in that
 cycle. Time points are forced every 1 ns from 1.5 ns before to 2.5 ns after
 each CLK edge, each reset edge and each phase edge. Without them ngspice
-stops with 'timestep too small' within some tens of cycles (design failures,
-Section 2.2).
+stops with 'timestep too small' within some tens of cycles (Design Failures
+of the Temperature Sensor, Section 2.2).
 
-The profile below compares 30-cycle runs at typ from reset (schematic), the
-first cut with its forced points through 25 ns after each CLK edge and the
-present circuit with the bench's forced points, and gives the whole
-bitstream bench at typ. Each is one ngspice thread on the same machine.
+The profile below compares 30-cycle runs of the whole IP from reset at typ
+(schematic), the first cut with its forced points through 25 ns after each
+CLK edge and the present circuit with the bench's forced points, and gives
+the whole bitstream bench at typ. Each is one ngspice thread on the same
+machine.
 
-PROFILE_TABLE
+.. list-table:: Run-time profile at typ (schematic)
+   :header-rows: 1
 
-The cut came from three places. The clock generator lost 96 of its 186
-transistors, which cuts the cost of each Newton iteration by about a
-quarter. The forced points now cover the bursts alone, 16 ns of each half
-period instead of 25 ns. The reset no longer fights the bias string, so
-fewer steps are rejected after release. The whole-IP run still takes about
-twice the 480 s of one thread that the architecture allows, because each
-accepted point costs about 6.5 ms, nearly all of it in evaluating the PSP
-devices, and the forced points hold about 400 of the 550 points a cycle. The
-bitstream_points row bounds the accepted points a cycle at 250, where the
-run would fit 480 s at that cost, and the bench prints its CPU seconds
+   * - Quantity
+     - First cut
+     - Present
+   * - PSP devices, whole IP
+     - 411
+     - 311
+   * - of which in ts_clkgen
+     - 186
+     - 90
+   * - of which in the two integrators' reset switches
+     - 12
+     - 8
+   * - accepted time points a cycle, 30-cycle run
+     - 660
+     - 541
+   * - rejected time points a cycle, 30-cycle run
+     - 184
+     - 151
+   * - Newton iterations a cycle, 30-cycle run
+     - 3057
+     - 2464
+   * - CPU seconds a cycle, 30-cycle run
+     - 6.7
+     - 3.6
+   * - accepted time points a cycle, bitstream bench
+     - 664
+     - 548
+   * - CPU seconds, whole bitstream bench
+     - 1720
+     - 1080
+
+The cut came from two places. The clock generator lost 96 of its 186
+transistors, which makes each Newton iteration about a third cheaper, and
+the forced points now cover the bursts alone, about 17 ns of each half
+period instead of 25 ns. The whole-IP run still takes more than twice the
+480 s of one thread that the architecture allows, because each accepted
+point costs about 7 ms, nine tenths of it in evaluating the PSP devices, and
+the forced points hold about 400 of the 548 points a cycle.
+The bitstream_points row bounds the accepted points a cycle at 250, where
+the run would fit 480 s at that cost, and the bench prints its CPU seconds
 beside it.

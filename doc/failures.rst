@@ -83,22 +83,25 @@ The first failure is an ordinary failure of Newton's iteration on a step of
 kit's PSP devices, which are compiled through OSDI, at the last iterate, and
 a rejected step does not reset it, so every retry starts from the failed
 iterate. The PSP model alone gave no NaN in a transient over random biases
-of up to 60 V, and the stops stayed with rppd and cap_cmim replaced by ideal
-elements and with the model's induced gate noise switched off. The burst
-that failed most often was the comparator's. Runs at a relative tolerance of
-1e-3, which stopped within 4 to 26 cycles, ran 40 cycles without a stop
-once the comparator was replaced by sources. The clock generator and
-comparator alone stopped after 83 cycles while the comparator precharged on
-the rising CLK edge, and ran 300 cycles once the precharge moved 10 ns
-behind that edge or came from an ideal clock.
+of up to 60 V. Probe runs at a relative tolerance of 1e-3, where the stops
+come within 4 to 26 cycles, still stopped with rppd and cap_cmim replaced by
+ideal elements and with the model's induced gate noise switched off, and ran
+40 cycles without a stop when sources replaced the comparator (with the DAC
+idle as well). The clock generator and comparator alone stopped after 83
+cycles while the comparator precharged on the rising CLK edge, and ran 300
+cycles once the precharge moved 10 ns behind that edge or came from an ideal
+clock.
 
-The comparator now precharges with P1, away from the CLK edge (Section
-3.3). That alone left one stop in 21 cycles. Time points are therefore still
-forced every 1 ns, but only through each burst: from 1.5 ns before to 2.5 ns
-after the CLK edges, the reset edges and the phase edges, whose delays the
-short search run of the bitstream bench measures at each corner. The
-integrator 1 bench, with no comparator, runs at every corner without forced
-points, so the forced points now exist in one form, in the bitstream bench.
+The comparator now precharges with P1, 10 ns behind the CLK edge (Design
+Note: Sensor Cell and First-Cut IP, Section 2.3). That alone left one stop
+in 21 cycles, so time points are still forced every 1 ns, but only through
+each burst: from 1.5 ns before to 2.5 ns after the CLK edges, the reset
+edges and the phase edges, whose delays the short search run of the
+bitstream bench measures at each corner. With these points a relative
+tolerance of 1e-3 still stopped the search run after 10 cycles, so the
+configuration's 1e-4 stays. The integrator 1 bench, with no comparator, runs
+at every corner without forced points, so the forced points now exist in
+one form, in the bitstream bench.
 
 2.3 Cs loads the sensor at fast_hot (open)
 ------------------------------------------
@@ -131,7 +134,8 @@ switches tied the outputs to VCMO, the reference of the OTA's own
 common-mode feedback, so in reset the feedback referenced the node that it
 drove, and the string in ts_bias (about 170 kOhm at VCMO) gave way to the
 OTA's unbalanced output current. VCMI moved with it. After release the
-outputs needed more than 20 cycles to come within 20 mV of 0.55 V. The reset
+outputs needed about 17 cycles to come within 20 mV of 0.55 V (30-cycle run,
+typ, schematic). The reset
 now shorts OUTP to OUTN and leaves the common mode to the feedback, and the
 input plates of Ci still go to VCMI. Nothing drives VCMO any more.
 
@@ -141,12 +145,14 @@ input plates of Ci still go to VCMI. Nothing drives VCMO any more.
 The switched-capacitor feedback holds the output level as charge on its
 sensing capacitors, which an operating point leaves undefined: the first
 operating point with the differential reset put the outputs at 0.86 V. With
-56 fF of refresh against 153 fF of sensing, the level settled by about 0.8
-a cycle, too slowly for a reset of a few cycles. The refresh capacitors are
-now 153 fF, equal to the sensing ones, which brought the outputs from 0.86 V
-to within 7 mV of 0.55 V in 8 cycles (30-cycle run, typ, schematic). RST is
-held for 8 cycles from power-up, and the bitstream bench does the same from
-its operating point.
+56 fF of refresh against 153 fF of sensing, its error fell by a factor of
+about 0.8 a cycle, too slowly for a reset of a few cycles. The refresh
+capacitors are now 153 fF, equal to the sensing ones. RST is held for 8
+cycles from power-up, and the bitstream bench does the same from its
+operating point.
+At the end of both of its resets the output level then lies within 5.6 mV
+of VCMO and the input level within 1.7 mV of VCMI (bitstream bench, typ,
+schematic).
 
 2.7 A short comparator clock after the enable
 ---------------------------------------------
