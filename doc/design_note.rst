@@ -350,8 +350,11 @@ the output level, and VCMO stays its reference and is never driven. RST must
 be held for 8 cycles after power-up so that the feedback settles. The
 bitstream bench holds it as long from its operating point and prints how far
 the output and input levels of both integrators lie from VCMO and VCMI at
-the end of each reset. At typ (bitstream bench, schematic) the worst of both
-resets is 5.6 mV, on the output level.
+the end of each reset. The worst of both resets is 5.6 mV at typ, 2.6 mV at
+slow_cold and 16.5 mV at fast_hot (bitstream bench, schematic), each on the
+output level. At fast_hot that is the static error of the feedback: in the
+running cycles the output level sits 13 to 27 mV above VCMO, depending on
+the phase.
 
 2.5 Whole-IP simulation
 -----------------------

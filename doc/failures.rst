@@ -150,9 +150,9 @@ about 0.8 a cycle, too slowly for a reset of a few cycles. The refresh
 capacitors are now 153 fF, equal to the sensing ones. RST is held for 8
 cycles from power-up, and the bitstream bench does the same from its
 operating point.
-At the end of both of its resets the output level then lies within 5.6 mV
-of VCMO and the input level within 1.7 mV of VCMI (bitstream bench, typ,
-schematic).
+At the end of both of its resets the output level then lies within 5.6,
+2.6 and 16.5 mV of VCMO and the input level within 1.7, 2.6 and 1.6 mV of
+VCMI at typ, slow_cold and fast_hot (bitstream bench, schematic).
 
 2.7 A short comparator clock after the enable
 ---------------------------------------------
