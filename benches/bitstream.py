@@ -28,7 +28,7 @@ LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
 PERIOD     = 1e-6
 FIRST_EDGE = 0.5e-6
 CYCLES     = 256
-VREFP, VREFN, VREFX = 0.85, 0.25, 0.45
+VREFP, VREFN, VREFX = 0.85, 0.25, 0.50
 CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
 
 # The bias cell's string puts VCMO halfway between the references and VCMI

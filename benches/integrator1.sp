@@ -25,7 +25,7 @@ VDB   DBS  0 pulse({vdd} 0 {edge0+3.2u} 2n 2n {period-2n} {2*period})
 RDB   DBS  DBI 1k
 VRDY  RDYS 0 {vdd}
 RRDY  RDYS RDYI 1k
-VRX   VRXS 0 0.45
+VRX   VRXS 0 0.50
 RRX   VRXS VREFX 1k
 VRP   VRPS 0 0.85
 RRP   VRPS VREFP 1k

@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
-.param vrefp=0.85 vrefn=0.25 vrefx=0.45 vcmo=0.55 vcmi=0.30
+.param vrefp=0.85 vrefn=0.25 vrefx=0.50 vcmo=0.55 vcmi=0.30
 .param rsrc=1k
 .param lbreak=1e12
 .param rhold=10meg

@@ -10,9 +10,9 @@
 * Capacitor sizes
 * ----------------------------------------------------------------------------
 * Sides of the square cap_cmim, at file level so that the testbenches take
-* the same values.            Cs1 0.75 pF, Cdac1 0.6 pF, Ci1 3.0 pF
+* the same values.            Cs1 0.9 pF,  Cdac1 0.6 pF, Ci1 3.0 pF
 *                             Cs2 0.5 pF,  Cdac2 0.2 pF, Ci2 1.0 pF
-.param ws1 = 22.35u  wd1 = 19.95u  wi1 = 44.7u
+.param ws1 = 24.44u  wd1 = 19.95u  wi1 = 44.7u
 .param ws2 = 18.25u  wd2 = 11.5u   wi2 = 25.8u
 
 .subckt ts_modulator VDD VSS VIN VREFX VREFP VREFN CLK RST BS
