@@ -48,7 +48,7 @@ POWER_ON = 8
 # and the phase edges that the RC delays of ts_clkgen place after them. The
 # search run covers every corner's spread of those edges, and the measured
 # run only the edges that the search run found at this corner.
-FORCED_STEP   = 1e-9
+FORCED_STEP   = 0.5e-9
 SEARCH_WINDOW = (-1.5e-9, 32e-9)
 BURST_WINDOW  = (-1.5e-9, 2.5e-9)
 PHASES        = ("p1", "p1d", "p2", "p2d")

@@ -587,7 +587,66 @@ schematic).
 
 Every MOS device is instantiated with as, ad, ps and pd left at 0, so the
 kit's subcircuits compute the junction areas and perimeters from w, l and ng.
-Estimated wire loads are explicit capacitors in each cell.
+Estimated wire loads are explicit capacitors in each cell that is not drawn.
+ts_sensor has none, because its rows simulate the netlist extracted from its
+layout, which carries the drawn junctions and the wiring capacitance.
+
+1.12 Layout
+-----------
+
+The core is drawn by layout/ts_sensor.py, a klayout.db script that places
+the kit's PCells (nmos, pmos, rppd, cmim) and writes build/layout/ts_sensor.gds.
+It reads the device sizes from ip/ts_sensor.sp, so a change of the schematic
+reaches the layout, and it stops on a device that its floorplan leaves out.
+The picture below is made from the written GDS by `make plots`.
+
+.. image:: ts_sensor_layout.png
+   :width: 100%
+
+The cell is built in two bands. Each band has an nMOS row under a routing
+channel and a pMOS row over it, and every row is closed by its own guard
+ring: p+ tied to VSS around the nMOS rows and n+ tied to VDD in one NWell
+around the pMOS rows. The groups are listed below.
+
+.. list-table:: Placement of ts_sensor
+   :header-rows: 1
+
+   * - Band and row
+     - Order, left to right
+   * - 1, nMOS
+     - D M0 M1 M1 M0 D, D M4 M3 M3 M4 D, MC
+   * - 1, pMOS
+     - D M7 M5 M6 M6 M5 M7 D
+   * - 2, nMOS
+     - D MBN2 MBN1 MBN2 D, MBN1C, MBN2C, MBSN, MBSI, RB in four segments
+   * - 2, pMOS
+     - D MBO MBP1 MBP2 MBO D, MBSP
+
+Each device of a group is drawn as equal parts of its fingers, in mirrored
+order, so the groups share a centroid (D is a dummy finger with every
+terminal on the rail). Gates are strapped by a poly bar with contacts on the
+channel side, sources by a Metal1 bar on the far side and drains by a Metal2
+bar across the fingers. Each terminal reaches the channel on a vertical
+stub, Metal3 from the nMOS row and Metal5 from the pMOS row, so the two rows
+never share a stub layer, and joins a Metal4 track of its net. Nets that
+reach both bands rise in Metal3 columns left of the bands. The 10 pF filter
+is drawn as two 5 pF MIM devices in parallel, because the kit allows 5625 um2
+of MIM a device, and the capacitors stand beside the bands with their plates
+brought to the channel on Metal5.
+
+The order of the tracks matters to the supply rejection. VSENS takes the
+lowest track, beside the ground ring, with the VSS track above it, and its
+column is the outermost one, beside the VSS column. PB and BP take the
+highest tracks beside VDD, and CBP joins the channel of the band that holds
+BP, because their coupling to any net that does not follow VDD moves the
+mirror's VSG with the ripple (Design Failures of the Temperature Sensor,
+Section 4.4).
+
+The cell measures 42,644 um2 (ts_sensor.area_um2). It is clean in the kit's
+DRC deck, matches its schematic in LVS, and its extraction (capacitance
+only) is the netlist that every row of ts_sensor simulates. The project's
+own measurement of LU.b and of the spacing beside wide lines (`make rules`)
+finds no violation, with every N+ area within 6.2 um of a substrate tie.
 
 2. Modulator
 ============

@@ -11,11 +11,11 @@ Design Review of the Temperature Sensor IP
 
 The architecture ("Temperature Sensor IP on SG13G2: Architecture") was
 reviewed before design work, and a second reading of it added two cases.
-The review of the first cut added cases 15 to 22, of which those on the
-modulator (16, 21 and 22) are listed here. The table below lists each
-finding with its failing case, its severity, the fix taken and the bench,
-row or pending item that covers it. A finding whose part is not built yet
-names the pending row that will carry it.
+The review of the first cut and of the changed architecture added cases 15
+to 22. The table below lists each finding with its failing case, its
+severity, the fix taken and the bench, row or pending item that covers it.
+A finding whose part is not built yet names the pending row that will carry
+it.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -129,6 +129,18 @@ names the pending row that will carry it.
        asserts RST while D = 1 before the measured window.
      - rows comparator_reset and clkgen_reset, the bitstream bench
        (reset_cycle) and row function_typical.
+   * - 15
+     - The first cut's VSENS is a parabola of -4.4 uV/K^2, 5.1 to 5.3 C
+       after the two-point trim against 2.0 C. M3 and M4 run at threshold
+       while the loop current falls 4.6 times over the range, and the
+       kit's threshold bends by -1.6 uV/K^2.
+     - high
+     - A weak-inversion beta multiplier on rppd mirrors a PTAT current of
+       2.6 to 6.1 uA into VSENS (Design Note, Section 1.5). 0.08, 0.62 and
+       0.34 C at typ, slow_cold and fast_hot, and at most 0.69 C in 30
+       samples (sensor_dc, extracted).
+     - rows nonlinearity and nonlinearity_mismatch, extracted, and the
+       analog configuration's row nonlinearity.
    * - 16
      - Reset tied the integrator outputs to VCMO, the common-mode
        feedback's own reference, and the OTA dragged the bias string: the
@@ -139,6 +151,48 @@ names the pending row that will carry it.
        is held 8 cycles after power-up.
      - row reset_levels (both levels within 20 mV of VCMO and VCMI at the
        end of each reset) of the project's configuration, at every corner.
+   * - 17
+     - A cascoded pMOS output does not fit on VSENS at slow_cold, where
+       VSENS reaches 0.76 V and leaves 0.32 V.
+     - high
+     - The branch feeds VSENS through MBO, one 8 um long pMOS of
+       0.13 V saturation voltage with no cascode, after the ideal probe
+       showed that node A needs twice the current for a worse error.
+       MBO keeps 0.21 V of margin at slow_cold.
+     - row sensor_margin (slow_cold) and the rows nonlinearity and
+       supply_shift at slow_cold.
+   * - 18
+     - The correction raises the loop current and pushes MC, M6 and M7
+       below their 0.1 V margin at slow_cold.
+     - medium
+     - MC's gate moved to the branch's cascode level BC, and the mirror was
+       sized again in 10 / 8 um fingers so that PB sits 0.55 V above
+       ground. The least margin at slow_cold is 0.135 V, on MBN2C
+       (sensor_margin, extracted), with the slow_cold table in the Design
+       Note, Section 1.7.
+     - row sensor_margin of the project's configuration (at least 0.1 V at
+       slow_cold).
+   * - 19
+     - A correction branch that stays off leaves VSENS 25 to 145 mV wrong
+       while every start-up row passes.
+     - high
+     - The start-up bench counts the branch current, read as the voltage
+       on RB over a replica resistor, among the currents that must exceed
+       1 uA, and compares VSENS at the end of each ramp with the operating
+       point. A planted fault ties the gate of the branch's start-up
+       pull-up to VDD.
+     - rows startup_current and startup_vsens, and the fault
+       branch_startup_pullup, which fails startup_current.
+   * - 20
+     - The supply-shift row divides by the slope, which the correction
+       lowers from 2.37 to about 1.6 mV/K.
+     - medium
+     - The slope stays at 1.57 to 1.76 mV/K. The cell's own shift was
+       measured with an ideal branch current (0.36 to 0.67 C), and the
+       branch moves by 46 to 55 nA over the supply, a fifth of what the
+       rest of 3.0 C allows. The shift is 0.71 to 0.86 C (sensor_supply,
+       extracted), inside the stretch goal of 1.0 C.
+     - rows supply_shift, supply_shift_mismatch and supply_shift_stretch.
    * - 21
      - The whole-IP run took 1,371 to 1,807 s of one thread a corner
        against 480 s, with 186 transistors in ts_clkgen and time points

@@ -254,3 +254,49 @@ The first reset bench drove the comparator inputs with no load and ramped
 the supply in zero time, so the reset sequence was judged on edges that the
 IP never sees. The bench now has 100 fF on the comparator inputs and a
 50 ns supply ramp.
+
+4. Layout of the sensor core
+============================
+
+4.1 Notches and small pads
+--------------------------
+
+The first drawn core had via pads of 0.29 um square, below the least area
+of Metal1 to Metal4. Stretched to 0.5 um, they stood 0.1 um out of the
+straps and tracks and left notches of 40 to 115 nm beside them (kit DRC,
+M1.b, M2.b and M4.b, first cut of the cell). The pads are now 0.38 um
+square, and the source and drain straps, the stubs and the tracks are as
+wide as the pads, so no step is left between a pad and its wire.
+
+4.2 Source straps short of the strips
+-------------------------------------
+
+For a device of 0.15 um width the PCell's Metal1 strips start 20 nm above
+the edge of the active area, and the source extensions ended at that edge,
+so the straps missed the strips and LVS found the sources open (first cut of
+the cell). The extensions now run over the whole strip.
+
+4.3 One MIM device too large
+----------------------------
+
+The 10 pF filter as one cap_cmim of 81.6 um square broke the kit's MIM.g
+rule, at most 5625 um2 of MIM a device (kit DRC). It is drawn as two
+parallel halves of 57.7 um square, which LVS merges into the schematic's
+device.
+
+4.4 Supply rejection lost on the extracted netlist
+--------------------------------------------------
+
+The first extraction gave a least rejection of 31.3 to 31.6 dB near 0.5 MHz
+against 40.2 to 41.3 dB on the schematic (sensor_psrr at the three corners,
+extracted). The VSENS track ran beside the VDD track through both channels
+(131 fF), PB coupled 62 fF to N0 and 47 fF to A, and BP 107 fF to BC. With
+the couplings of PB and BP to nets other than VDD removed from the extracted
+netlist, the rejection came back to 42.3 to 42.7 dB, and with those of VSENS
+removed only to 32.5 to 34.3 dB (sensor_psrr deck at typ on an edited copy
+of the extraction). The mirror gates must follow VDD, and any capacitance to
+a net that does not lets the ripple reach their VSG. The router now gives
+VSENS the track beside the ground ring with VSS above it, puts PB and BP on
+the top tracks beside VDD, and connects CBP in the channel of the band that
+holds BP. The extracted rejection is 39.5 to 40.0 dB, and 40.0 to 40.1 dB at
+1 MHz (sensor_psrr at the three corners, extracted).
