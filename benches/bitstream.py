@@ -10,7 +10,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ from measure.data import MeasureError, read_table, report
 from measure.density import COLUMNS, measure
 from measure.levels import reset_levels
 from measure.waveform import crossings
+from transient import forced_source, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
@@ -41,14 +41,10 @@ VCMI = VREFN + (VREFP - VREFN) / 12
 # it must be after power-up, so that the feedback settles in reset.
 POWER_ON = 8
 
-# ngspice stops for good when Newton's iteration fails on a step that spans
-# a switching burst, because the kit's PSP devices are then evaluated at the
-# failed iterate at every smaller step. Time points are therefore forced
-# every FORCED_STEP through each burst: the clock edges, the reset edges,
-# and the phase edges that the RC delays of ts_clkgen place after them. The
-# search run covers every corner's spread of those edges, and the measured
-# run only the edges that the search run found at this corner.
-FORCED_STEP   = 0.5e-9
+# The search run forces points over every corner's spread of the phase
+# edges, the measured run only through the edges that the search run found
+# at this corner: the clock edges, the reset edges, and the phase edges that
+# the RC delays of ts_clkgen place after them.
 SEARCH_WINDOW = (-1.5e-9, 32e-9)
 BURST_WINDOW  = (-1.5e-9, 2.5e-9)
 PHASES        = ("p1", "p1d", "p2", "p2d")
@@ -57,20 +53,6 @@ PHASES        = ("p1", "p1d", "p2", "p2d")
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def forced_points(windows, stop):
-    merged = []
-    for start, end in sorted(windows):
-        if merged and start <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], end)
-        else:
-            merged.append([start, end])
-    points = []
-    for start, end in merged:
-        count = int((end - start) / FORCED_STEP) + 1
-        points += [start + k * FORCED_STEP for k in range(count)]
-    return " ".join(f"{time:.12g} {k % 2}" for k, time in enumerate(p for p in points if 0 < p < stop))
-
 
 def deck(header, netlist, vdd, rst, stop, data, windows):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
@@ -96,9 +78,8 @@ VRN   VRNS 0 {VREFN}
 RRN   VRNS VREFNI 1k
 CBS   BS 0 50f
 
-* Forced time points, on a source that drives a resistor only
-VSTEP STEP 0 pwl(0 0 {forced_points(windows, stop)})
-RSTEP STEP 0 1k
+* Forced time points
+{forced_source(windows, stop)}
 
 .control
 set wr_singlescale
@@ -151,16 +132,6 @@ def time_points(log, name):
             raise MeasureError(f"{name} run printed no count of {label.lower()} time points")
         counts[label.lower()] = int(found[1])
     return counts
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", result.stdout + result.stderr):
-        raise MeasureError(f"ngspice failed on {path} (see {name}.log)")
-    return result.stdout
 
 
 # ----------------------------------------------------------------------------

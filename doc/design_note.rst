@@ -655,13 +655,15 @@ finds no violation, with every N+ area within 6.2 um of a substrate tie.
 ----------------
 
 The loop is the Boser-Wooley form with two delaying integrators, a1 = 0.2,
-b2 = 0.4 and a2 = 0.5. The ported sensor spans 0.115 to 0.735 V over the
-corners and the temperature range, far more than the 0.25 V that the
-architecture (Section 4) assumed, so Cs / Cdac is 1.25 rather than 3.4. With
-VREFX at 0.45 V and a 0.6 V DAC step the span maps to u between -0.70 and
-+0.59, inside the loop's stable range. The capacitors are listed below.
-Their sides are set once, at file level in ts_modulator.sp, and the
-integrator 1 and ota_ac testbenches take them from there.
+b2 = 0.4 and a2 = 0.5. The corrected sensor spans 0.256 to 0.738 V over the
+corners and the temperature range (sensor_dc, extracted), and 0.233 to
+0.746 V at the crossings of the ranges. VREFX sits at 0.50 V, the middle of
+that span, and Cs / Cdac is 1.5, so with a 0.6 V DAC step the span maps to
+u between -0.61 and +0.60 (-0.67 and +0.62 at the crossings), inside the
+loop's stable range, and the density moves by about 0.002 a kelvin. The
+capacitors are listed below. Their sides are set once, at file level in
+ts_modulator.sp, and the integrator1 and ota_ac testbenches take them from
+there.
 
 .. list-table:: Capacitors of the modulator
    :header-rows: 1
@@ -672,15 +674,36 @@ integrator 1 and ota_ac testbenches take them from there.
      - Ci (pF)
      - Reason
    * - 1
-     - 0.75
+     - 0.90
      - 0.60
      - 3.0
-     - kT/C of 74 uV a sample, Cs / Cdac = 1.25, a1 = Cdac / Ci = 0.2
+     - kT/C of 68 uV a sample, Cs / Cdac = 1.5, a1 = Cdac / Ci = 0.2
    * - 2
      - 0.50
      - 0.20
      - 1.0
      - a2 = Cs / Ci = 0.5, a2 b2 = Cdac / Ci = 0.2
+
+The sampler draws a mean current of about Cs f (VSENS - VREFX) / 2 from
+VSENS. The corrected sensor's output resistance of 8 to 15 kOhm turns it
+into 1.5 mV at most, and VSENS recovers within P1 (Section 1.9), so the
+density corrected by integrator 1's final state lies within 0.0002 of the
+prediction from the unloaded VSENS at every corner (bitstream bench at the
+three corners, transistors).
+The first cut's 10.5 mV at fast_hot came from an output resistance of
+about 70 kOhm (Design Failures of the Temperature Sensor, Section 2.3).
+
+2.1.1 Noise
+^^^^^^^^^^^
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise is an estimate. The sensor's output noise from
+1 Hz to 1.95 kHz, half the word rate of the decimator, is 26 to 27 uV rms,
+or 15 to 17 mK rms through the slope (sensor_noise bench, .noise at the
+three corners, extracted); the rppd segments of the branch contribute noise
+in that analysis. The sampled kT/C noise of Cs1 is sqrt(2 kT / Cs) = 96 uV
+rms a sample on the differential input at 27 C, which the loop and the
+sinc3 filter average over about 768 samples to roughly 3.5 uV, or 2 mK.
 
 2.2 Levels
 ----------
@@ -814,10 +837,12 @@ the phase.
 The whole IP runs in ngspice from reset for 256 cycles at each corner. A
 short search run finds a cycle with D = 1 and measures the delays of the
 phase edges behind the CLK edges, and the measured run asserts RST in that
-cycle. Time points are forced every 1 ns from 1.5 ns before to 2.5 ns after
-each CLK edge, each reset edge and each phase edge. Without them ngspice
-stops with 'timestep too small' within some tens of cycles (Design Failures
-of the Temperature Sensor, Section 2.2).
+cycle. Time points are forced every 0.5 ns from 1.5 ns before to 2.5 ns
+after each CLK edge, each reset edge and each phase edge. Without them
+ngspice stops with 'timestep too small' within some tens of cycles, and
+with points every 1 ns the run at fast_hot stopped after 20 us once the
+sensor was extracted (Design Failures of the Temperature Sensor, Section
+2.2).
 
 The profile below compares 30-cycle runs of the whole IP from reset at typ
 (schematic), the first cut with its forced points through 25 ns after each
@@ -869,3 +894,10 @@ the forced points hold about 400 of the 548 points a cycle.
 The bitstream_points row bounds the accepted points a cycle at 250, where
 the run would fit 480 s at that cost, and the bench prints its CPU seconds
 beside it.
+
+With the extracted sensor and points every 0.5 ns the bench takes 648, 657
+and 586 accepted points a cycle at typ, slow_cold and fast_hot, and 1794,
+1795 and 1688 s of one thread, in a run of the three corners at once beside
+other runs on the same eight cores (bitstream bench, extracted sensor, other
+blocks schematic). At typ the density is the same to six digits as with
+points every 1 ns, and the corrected density moves by 1.4e-6.

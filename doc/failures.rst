@@ -123,11 +123,12 @@ gives 0.134 V at slow_cold and 0.107 V at that crossing.
 ---------------------------------------------
 
 The architecture (Section 4) sized Cs / Cdac = 3.4 for a sensor span of 0.25
-V. The ported cell spans 0.115 to 0.735 V over the three corners and the
-temperature range, so a ratio of 3.4 would drive u far beyond 0.7 and the
-loop out of its stable range. Cs / Cdac is 1.25 (Cs1 0.75 pF, Cdac1 0.6 pF,
-Ci1 3.0 pF), which maps the span to densities between about 0.15 and 0.85
-with VREFX at 0.45 V.
+V. The first cut spanned 0.115 to 0.735 V over the three corners and the
+temperature range, so a ratio of 3.4 would have driven u far beyond 0.7 and
+the loop out of its stable range, and it took 1.25 with VREFX at 0.45 V.
+The corrected sensor spans 0.256 to 0.738 V, so Cs / Cdac is now 1.5 (Cs1
+0.9 pF) with VREFX at 0.50 V, which maps the span to densities between 0.19
+and 0.80.
 
 2.2 Whole-IP transient stops with 'timestep too small'
 ------------------------------------------------------
@@ -156,29 +157,40 @@ clock.
 
 The comparator now precharges with P1, 10 ns behind the CLK edge (Design
 Note: Sensor Cell and First-Cut IP, Section 2.3). That alone left one stop
-in 21 cycles, so time points are still forced every 1 ns, but only through
+in 21 cycles, so time points are still forced, but only through
 each burst: from 1.5 ns before to 2.5 ns after the CLK edges, the reset
 edges and the phase edges, whose delays the short search run of the
 bitstream bench measures at each corner. With these points a relative
 tolerance of 1e-3 still stopped the search run after 10 cycles, so the
-configuration's 1e-4 stays. The integrator 1 bench, with no comparator, runs
-at every corner without forced points, so the forced points now exist in
-one form, in the bitstream bench.
+configuration's 1e-4 stays. The integrator 1 bench, with no comparator, ran
+at the three corners without forced points, so they were left in the
+bitstream bench alone.
 
-2.3 Cs loads the sensor at fast_hot (open)
-------------------------------------------
+Once the sensor was extracted and Cs1 grew to 0.9 pF, the run at fast_hot
+stopped again, 4.9 ns after the CLK edge at 20 us, between two forced
+points 1 ns apart (bitstream bench at fast_hot). The same deck ran through
+26 us with a point added between each pair, and with the schematic sensor
+(probe copies of the deck). The points are now 0.5 ns apart, and the three
+corners run through. The integrator 1 bench without forced points stopped
+at a CLK edge in one of 30 mismatch samples (sample 4), so it forces points
+through 16 ns after each CLK edge as well. Both benches take the points from
+one generator, benches/transient.py.
 
-At fast_hot the density is 0.0104 above its prediction, and the density
-corrected by integrator 1's final state still 0.0093, against 0.0008 or
-less at the other corners. VSENS is lowest there (0.115 V) and the sensor's
-current weakest. Each P1 connects Cs, which P2 left at the mid-level of
-VSENS and VREFX, to VSENS, so the sampler draws a mean current from the
-sensor's output. A 60-cycle run of the whole IP at fast_hot that saved VSENS
-gave a mean of 0.1254 V against the 0.1149 V of the unloaded operating
-point. That shift of 10.5 mV is worth about 0.011 of density at
-Cs / Cdac = 1.25, which accounts for the error. The density row is met, and
-the fix (a smaller Cs with the loop rescaled, or a lower output impedance
-of the cell) is left to the work that closes the corners.
+2.3 Cs loads the sensor at fast_hot
+-----------------------------------
+
+In the first cut the density at fast_hot was 0.0104 above its prediction,
+and the density corrected by integrator 1's final state still 0.0093,
+against 0.0008 or less at the other corners (CI run of 2026-12-25,
+transistors). Each P1 connects Cs, which P2 left at the mid-level of VSENS
+and VREFX, to VSENS, so the sampler draws a mean current from the sensor's
+output, and the first cut's output resistance of about 70 kOhm at fast_hot
+turned it into a shift of 10.5 mV (60-cycle whole-IP run at fast_hot). The
+cause was the output resistance. The corrected sensor, whose branch adds
+2.6 to 6 uA to the stack, has 8 to 15 kOhm, and with Cs1 of 0.9 pF and VREFX
+in the middle of the span the corrected density now lies within 5e-6,
+1.7e-4 and 1.8e-5 of the prediction at typ, slow_cold and fast_hot
+(bitstream bench, extracted sensor).
 
 2.4 Start-up bench stops on the slow ramp
 -----------------------------------------

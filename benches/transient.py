@@ -1,0 +1,43 @@
+# ============================================================================
+# transient.py   Forced time points and ngspice runs for command benches
+# ============================================================================
+# ngspice stops for good when Newton's iteration fails on a step that spans
+# a switching burst, because the kit's PSP devices are then evaluated at the
+# failed iterate at every smaller step. The transient benches therefore
+# force time points every FORCED_STEP through each burst, on a source that
+# drives a resistor only.
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.data import MeasureError
+
+FORCED_STEP = 0.5e-9
+
+
+def forced_source(windows, stop):
+    merged = []
+    for start, end in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    points = []
+    for start, end in merged:
+        count = int((end - start) / FORCED_STEP) + 1
+        points += [start + k * FORCED_STEP for k in range(count)]
+    levels = " ".join(f"{time:.12g} {k % 2}" for k, time in enumerate(p for p in points if 0 < p < stop))
+    return f"VSTEP STEP 0 pwl(0 0 {levels})\nRSTEP STEP 0 1k"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", result.stdout + result.stderr):
+        raise MeasureError(f"ngspice failed on {path} (see {name}.log)")
+    return result.stdout
