@@ -20,7 +20,7 @@ from measure.data import MeasureError, read_table, report
 from measure.density import COLUMNS, measure
 from measure.levels import reset_levels
 from measure.waveform import crossings
-from transient import forced_source, simulate
+from transient import forced_source, run, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
@@ -266,8 +266,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        print(f"bitstream: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "bitstream")

@@ -12,9 +12,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.data import MeasureError, read_table, report
+from measure.data import read_table, report
 from measure.offset import COLUMNS, measure
-from transient import forced_source, simulate
+from transient import forced_source, run, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_modulator.sp", "ip/ts_integrator.sp"]
@@ -107,8 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        print(f"integrator1: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "integrator1")

@@ -48,7 +48,7 @@ op
 let vsens = v(vsens)
 wrdata startup_op.dat vsens
 
-tran 20n 40u 0 100n
+tran 20n 40u 0 20n
 let vsens = v(vsens)
 let ibias = i(vib1)
 let icore = i(vis)

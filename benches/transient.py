@@ -41,3 +41,11 @@ def simulate(folder, name, text):
     if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", result.stdout + result.stderr):
         raise MeasureError(f"ngspice failed on {path} (see {name}.log)")
     return result.stdout
+
+
+def run(main, name):
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

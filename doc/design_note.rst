@@ -642,7 +642,7 @@ BP, because their coupling to any net that does not follow VDD moves the
 mirror's VSG with the ripple (Design Failures of the Temperature Sensor,
 Section 4.4).
 
-The cell measures 42,644 um2 (ts_sensor.area_um2). It is clean in the kit's
+The cell measures 56,159 um2 (ts_sensor.area_um2). It is clean in the kit's
 DRC deck, matches its schematic in LVS, and its extraction (capacitance
 only) is the netlist that every row of ts_sensor simulates. The project's
 own measurement of LU.b and of the spacing beside wide lines (`make rules`)

@@ -199,6 +199,12 @@ The 1 ms ramp of the start-up bench stopped with 'timestep too small' near
 0.8 ms of the ramp at slow_cold and fast_hot. A maximum step
 of 50 ns on that ramp lets both corners finish.
 
+With the planted start-up fault, whose correction branch stays off, the
+10 us ramp stopped with 'timestep too small' at 8.2 us at slow_cold (start-up
+bench on a patched copy, extracted sensor), so the fault's row gave no value
+there. A maximum step of 20 ns on that ramp lets the dead circuit finish,
+and its row then fails as it must (0.004 uA at typ, 7e-5 uA at slow_cold).
+
 2.5 Reset dragged the common-mode levels
 ----------------------------------------
 

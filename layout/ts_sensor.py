@@ -134,6 +134,13 @@ class Canvas:
         self.cell.shapes(self.index["Metal4.text"]).insert(db.Text(name, db.Trans(db.Point(x, y))))
 
 
+def kit_cell(layout, name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise ValueError(f"the kit's PCell library has no {name} (is KLAYOUT_PATH on the kit?)")
+    return cell
+
+
 def shapes_of(layout, cell, layer):
     index = layout.find_layer(*LAYERS[layer])
     if index is None:
@@ -167,7 +174,7 @@ class Unit:
         params = device["params"]
         kind = "nmos" if device["model"].endswith("nmos") else "pmos"
         fingers = int(params.get("ng", 1))
-        pcell = layout.create_cell(kind, "SG13_dev", {
+        pcell = kit_cell(layout, kind, {
             "w": f"{params['w'] * 1e6:.4g}u", "l": f"{params['l'] * 1e6:.4g}u", "ng": str(fingers)})
         strips = [box for box in shapes_of(layout, pcell, "Metal1") if box.height() > 200]
         gates = shapes_of(layout, pcell, "GatPoly")
@@ -213,7 +220,7 @@ class Unit:
 
     def resistor(self, layout, device):
         params = device["params"]
-        pcell = layout.create_cell("rppd", "SG13_dev", {
+        pcell = kit_cell(layout, "rppd", {
             "w": f"{params['w'] * 1e6:.4g}u", "l": f"{params['l'] * 1e6:.4g}u", "b": "0"})
         ends = [box for box in shapes_of(layout, pcell, "Metal1")]
         ends.sort(key=lambda box: box.bottom)
@@ -411,7 +418,7 @@ def place_cap(canvas, device, nets, x, y):
     # as Metal5 pins on the channel side
     params = device["params"]
     layout = canvas.layout
-    pcell = layout.create_cell("cmim", "SG13_dev", {
+    pcell = kit_cell(layout, "cmim", {
         "w": f"{params['w'] * 1e6:.4g}u", "l": f"{params['l'] * 1e6:.4g}u"})
     plate = pcell.bbox_per_layer(layout.find_layer(*LAYERS["Metal5"]))
     island = 2000

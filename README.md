@@ -5,9 +5,11 @@
 This IP measures die temperature on a noisy 1.2 V rail shared with logic. A
 four-transistor threshold-voltage cell with the improved bias circuit of "A
 Low-Power Supply-Insensitive Temperature Sensor in 90nm CMOS Process"
-(Section II.B) gives a voltage VSENS that falls by about 2.4 mV/K. A pMOS
+(Section II.B) gives a voltage VSENS that falls by about 1.7 mV/K. A pMOS
 mirror biases the cell from its own current in place of an error amplifier,
-so VSENS does not follow the supply. A second-order one-bit switched-capacitor
+so VSENS does not follow the supply, and a PTAT current from a
+weak-inversion beta multiplier on rppd, added to the output stack, cancels
+the curvature of VSENS. A second-order one-bit switched-capacitor
 delta-sigma modulator clocked at 1 MHz turns VSENS against the reference
 VREFX into a bitstream whose density is a function of temperature. A sinc3
 decimator at an oversampling ratio of 256 is planned after the modulator and
@@ -15,7 +17,9 @@ is not built yet.
 
 The IP runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 125 C. Every
 block is a hand-written SPICE subcircuit on the kit's devices, with rppd
-resistors and cap_cmim capacitors.
+resistors and cap_cmim capacitors. The sensor core is drawn by a klayout.db
+script from the kit's PCells, and its rows are simulated on the netlist
+extracted from that layout.
 
 ```
  VDD --+-------------------------------------------------------------------+
@@ -34,14 +38,14 @@ The cells are listed below.
 
 | Cell | Contents |
 |---|---|
-| ts_sensor | threshold-voltage cell M0 to M4, mirror M5 to M7, cascode MC, start-up, 5 pF output filter |
+| ts_sensor | threshold-voltage cell M0 to M4, mirror M5 to M7, cascode MC, PTAT correction branch with its start-up, 10 pF output filter, drawn |
 | ts_bias | beta-multiplier bias on rppd with start-up, VCMO and VCMI from VREFP and VREFN |
 | ts_sampler | bottom-plate sampling of the input pair on two cap_cmim Cs |
 | ts_ota | gain-boosted folded-cascode OTA, pMOS input, switched-capacitor common-mode feedback |
 | ts_comparator | StrongARM comparator, NAND SR latch with reset, output buffers, ready flag |
-| ts_clkgen | reset synchroniser, non-overlapping phases with delayed copies, comparator clock, DAC phases gated by D |
-| ts_integrator | OTA, Ci pair with reset to VCMI and VCMO, Cdac pair |
-| ts_modulator, ts_top | the loop with a1 = 0.2, b2 = 0.4, a2 = 0.5 and Cs / Cdac = 1.25, and the whole IP |
+| ts_clkgen | hand-written from gate subcircuits, 90 transistors: reset synchroniser, non-overlapping phases with delayed copies, comparator clock falling with P1, DAC phases gated by D and RDY |
+| ts_integrator | Ci pair with a differential reset and its input plates to VCMI, Cdac pair; the OTA is placed beside it |
+| ts_modulator, ts_top | the loop with a1 = 0.2, b2 = 0.4, a2 = 0.5 and Cs / Cdac = 1.5, and the whole IP |
 
 The top cell ts_top has the ports below.
 
@@ -50,7 +54,7 @@ The top cell ts_top has the ports below.
 | VDD, VSS | supply | 1.2 V rail shared with logic, and ground |
 | CLK | input | 1 MHz clock, P1 follows CLK high |
 | RST | input | asynchronous, active high, released at the start of a P1 |
-| VREFX | input | reference that VSENS is sampled against (0.45 V) |
+| VREFX | input | reference that VSENS is sampled against (0.50 V) |
 | VREFP, VREFN | input | DAC references (0.85 V and 0.25 V) |
 | BS | output | bitstream, valid from 150 ns after CLK falls |
 
@@ -108,31 +112,43 @@ its reason, is in signoff/pending, which `make test` prints.
 
 ## 3. Use
 
-The project needs ngspice 45, python3 with NumPy and pytest, the IHP SG13G2
-kit under PDK_ROOT (default /opt/pdk) and `signoff`, the sign-off command
-that judges every row of the specification. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
-listed in signoff/pending.
+The project needs ngspice 45, KLayout with the IHP SG13G2 kit under PDK_ROOT
+(default /opt/pdk), python3 with NumPy, pytest and the klayout module, and
+`signoff`, the sign-off command that judges every row of the specification.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every item that failed is listed in signoff/pending.
 
 The whole IP at the typical corner and 27 C, printing its density, the
 sensor voltage and the other figures of the bitstream bench:
 
     make run
 
-The measurement tests, the open items and `signoff run` on every
-configuration in signoff/:
+The layout of the sensor core, written to build/layout/ts_sensor.gds, and
+the project's own measurement of LU.b and of the spacing beside wide lines
+on it:
+
+    make layout
+    make rules
+
+The measurement tests, the rule measurement, the open items and `signoff
+run` on every configuration in signoff/:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`.
+`.ci/run` installs what the project uses and runs `make test`. Two targets
+run outside CI and write records that are committed: `make crossings` runs
+each block's shortest bench at the crossings of the supply, temperature,
+process and passive ranges into doc/crossings.md, and `make plots` draws
+doc/ts_sensor_layout.png from the layout.
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE file for each cell, and the generator of ts_clkgen |
-| benches/ | ngspice testbenches and the bitstream command bench |
-| measure/ | trim fit, supply shift, PSRR, start-up, density and offset measurement |
-| tests/ | pytest tests of measure/ |
-| signoff/ | sign-off configuration, the specification's limits, open items |
-| doc/ | design note, design review, design failures |
+| ip/ | one SPICE file for each cell |
+| layout/ | the klayout.db script that draws ts_sensor, and rules.py, the own measurement of LU.b and wide-line spacing |
+| benches/ | ngspice testbenches, the bitstream and integrator 1 command benches, and the crossings configuration |
+| measure/ | trim fit, supply shift, PSRR, start-up, saturation margin, density, reset levels and offset measurement |
+| tests/ | pytest tests of measure/ and of the rule measurement, their cases in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations of the IP and of the drawn core, the specification's limits, open items |
+| doc/ | design note, design review, design failures, range crossings, layout picture |
