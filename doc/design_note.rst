@@ -644,7 +644,11 @@ Section 4.4).
 
 The cell measures 56,159 um2 (ts_sensor.area_um2). It is clean in the kit's
 DRC deck, matches its schematic in LVS, and its extraction (capacitance
-only) is the netlist that every row of ts_sensor simulates. The project's
+only) is the netlist that every row of ts_sensor simulates. On it the
+nonlinearity is 0.08, 0.62 and 0.34 C at typ, slow_cold and fast_hot (0.12
+C at most in 30 samples at typ), the supply shift 0.73, 0.86 and 0.71 C,
+and the least rejection from DC to 1 MHz 39.7, 39.5 and 40.0 dB (CI run of
+d758aa3, extracted). The project's
 own measurement of LU.b and of the spacing beside wide lines (`make rules`)
 finds no violation, with every N+ area within 6.2 um of a substrate tie.
 
@@ -896,8 +900,8 @@ the run would fit 480 s at that cost, and the bench prints its CPU seconds
 beside it.
 
 With the extracted sensor and points every 0.5 ns the bench takes 648, 657
-and 586 accepted points a cycle at typ, slow_cold and fast_hot, and 1794,
-1795 and 1688 s of one thread, in a run of the three corners at once beside
-other runs on the same eight cores (bitstream bench, extracted sensor, other
-blocks schematic). At typ the density is the same to six digits as with
-points every 1 ns, and the corrected density moves by 1.4e-6.
+and 586 accepted points a cycle at typ, slow_cold and fast_hot, and 1493,
+1487 and 1348 s of one thread while the other benches share the eight cores
+(CI run of d758aa3, transistors). A paired run at typ with points every
+1 ns gave the same density to six digits and a corrected density 1.4e-6
+away (bitstream bench, typ).

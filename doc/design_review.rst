@@ -73,29 +73,30 @@ it.
    * - 7
      - Supply rejection target below the slope floor.
      - medium
-     - The sensor slope is -2.25 to -2.45 mV/K, and M1 is cascoded. The
-       shift is 1.1 to 1.5 C at the corners (CI run of 2026-12-25,
-       schematic).
+     - The corrected sensor's slope is -1.57 to -1.76 mV/K, and M1 is
+       cascoded. The shift is 0.71 to 0.86 C at the corners (CI run of
+       d758aa3, extracted).
      - rows supply_shift and supply_shift_mismatch.
    * - 8
      - The sensor's lower-supply case: slow_cold at 1.08 V.
      - high
-     - Long M3, M4 (lower threshold) and the stack of the design note,
-       Section 1.4. The cascode MC is still 33 mV inside triode at
-       slow_cold.
-     - rows nonlinearity and supply_shift at slow_cold; the MC margin is a
-       pending item.
+     - Long M3, M4 (lower threshold) and the stack of the Design Note:
+       Sensor Cell and First-Cut IP, Section 1.7. Every saturated device
+       keeps at least 0.135 V of margin at slow_cold (CI run of d758aa3,
+       extracted).
+     - rows nonlinearity and supply_shift at slow_cold, and row
+       sensor_margin of the project's configuration.
    * - 9
      - OTA gain target without margin for fast_hot.
      - medium
-     - Gain-boosted folded cascode, 81.6 dB at typical and 76.1 dB at
-       fast_hot (ota_ac in the CI run of 2026-12-25, schematic).
+     - Gain-boosted folded cascode, 81.1 dB at typical and 75.4 dB at
+       fast_hot (ota_ac in the CI run of d758aa3, schematic).
      - rows ota1_gain and ota2_gain at every corner.
    * - 10
      - Comparator below threshold at slow_cold.
      - medium
      - nMOS pair 0.5 um long (threshold about 0.32 V). 1.6 ns for 1 mV at
-       slow_cold (comparator bench in the CI run of 2026-12-25, schematic).
+       slow_cold (comparator bench in the CI run of d758aa3, schematic).
      - row comparator_resolve of the project's configuration, at every
        corner.
    * - 11
@@ -103,14 +104,16 @@ it.
      - medium
      - bitstream prints density_corrected and corrected_error from
        integrator 1's final state. The model is not built yet.
-     - row corrected_density on the transistors (pending at fast_hot).
-       The model's agreement on it is pending with the model.
+     - row corrected_density on the transistors, met at every corner
+       (0.00017 at worst, CI run of d758aa3). The model's agreement on it
+       is pending with the model.
    * - 12
      - A locked limits file of kind analog for the drawn sensor.
      - none
-     - Not taken, as in the architecture, Section 7. The analog
-       configuration comes with the drawn core.
-     - pending: the drawn core.
+     - Not taken, as in the architecture, Section 7. The drawn core has a
+       configuration of kind analog with its own limits and one row.
+     - signoff/ts_sensor.toml (DRC, LVS, extraction and the nonlinearity
+       row on ts_sensor alone).
    * - 13
      - The Cdac bottom plates' P1 level was undefined, yet it alone sets
        the OTA input common mode once Cs floats in P2.
@@ -136,9 +139,10 @@ it.
        kit's threshold bends by -1.6 uV/K^2.
      - high
      - A weak-inversion beta multiplier on rppd mirrors a PTAT current of
-       2.6 to 6.1 uA into VSENS (Design Note, Section 1.5). 0.08, 0.62 and
-       0.34 C at typ, slow_cold and fast_hot, and at most 0.69 C in 30
-       samples (sensor_dc, extracted).
+       2.6 to 6.1 uA into VSENS (Design Note: Sensor Cell and First-Cut IP,
+       Section 1.5). 0.08, 0.62 and
+       0.34 C at typ, slow_cold and fast_hot, and at most 0.12 C in 30
+       samples at typ (sensor_dc, CI run of d758aa3, extracted).
      - rows nonlinearity and nonlinearity_mismatch, extracted, and the
        analog configuration's row nonlinearity.
    * - 16
@@ -168,8 +172,8 @@ it.
      - MC's gate moved to the branch's cascode level BC, and the mirror was
        sized again in 10 / 8 um fingers so that PB sits 0.55 V above
        ground. The least margin at slow_cold is 0.135 V, on MBN2C
-       (sensor_margin, extracted), with the slow_cold table in the Design
-       Note, Section 1.7.
+       (sensor_margin, extracted), with the slow_cold table in the Design Note:
+       Sensor Cell and First-Cut IP, Section 1.7.
      - row sensor_margin of the project's configuration (at least 0.1 V at
        slow_cold).
    * - 19
@@ -200,7 +204,9 @@ it.
      - medium
      - ts_clkgen hand-written with 90 transistors, the comparator's
        precharge moved off the CLK edge, forced points kept only through
-       the switching bursts. The run still misses 480 s.
+       the switching bursts, every 0.5 ns. The run still takes 1348 to
+       1493 s a corner and 586 to 657 points a cycle (CI run of d758aa3),
+       so the row stays open as out of reach after three attempts.
      - row bitstream_points (accepted time points a cycle), with the CPU
        seconds printed beside it.
    * - 22

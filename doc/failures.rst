@@ -21,7 +21,7 @@ the pMOS diode, so M1's drain moved with the supply, and its output
 conductance moved the loop's operating point. The supply shift was 4.6 C
 over 1.08 to 1.32 V (sensor_supply at typ, schematic). MC now cascodes M1,
 and with it the first cut's shift was 1.1 to 1.5 C at the three corners (CI
-run of 2026-12-25, schematic).
+run of the first cut, schematic).
 
 1.2 M7 in triode at slow_cold
 -----------------------------
@@ -45,7 +45,7 @@ start-up was later removed (1.6).
 ----------------------
 
 The first cut's nonlinearity after the two-point trim was 5.1 to 5.3 C
-(CI run of 2026-12-25, schematic) against the specification's 2.0 C, and a
+(CI run of the first cut, schematic) against the specification's 2.0 C, and a
 search over widths, lengths and mirror ratios stalled at 4.3 C. The cause is
 the n UT ln(I) term of M3 and M4, which run at threshold while the loop
 current falls 4.6 times from -40 to 125 C, added to the curvature of the
@@ -181,7 +181,7 @@ one generator, benches/transient.py.
 
 In the first cut the density at fast_hot was 0.0104 above its prediction,
 and the density corrected by integrator 1's final state still 0.0093,
-against 0.0008 or less at the other corners (CI run of 2026-12-25,
+against 0.0008 or less at the other corners (CI run of the first cut,
 transistors). Each P1 connects Cs, which P2 left at the mid-level of VSENS
 and VREFX, to VSENS, so the sampler draws a mean current from the sensor's
 output, and the first cut's output resistance of about 70 kOhm at fast_hot

@@ -60,55 +60,72 @@ The top cell ts_top has the ports below.
 
 ## 2. Results
 
-The table below gives the figures of `signoff run signoff/tsense.toml` as
-run by `.ci/run` on a clean clone on 2026-12-25. Each figure is the worst of
-the three corners (typ 1.2 V 27 C, slow_cold 1.08 V -40 C, fast_hot 1.32 V
-125 C) unless a corner is named, and samples are 30 fixed-seed mismatch runs
-at typ. No block is drawn yet, so every figure is from the schematic, and
-the whole-IP rows are from all blocks as transistors.
+The tables below give the figures of `signoff run` on both configurations,
+as run by `.ci/run` on a clean clone of commit d758aa3 with an empty HOME on
+2026-12-25. The corners are typ (1.2 V, 27 C), slow_cold (1.08 V, -40 C,
+slow resistors and capacitors) and fast_hot (1.32 V, 125 C, fast resistors
+and capacitors), and samples are 30 fixed-seed mismatch runs at typ. Each
+figure is labelled with the netlist that made it: extracted for ts_sensor
+simulated from its layout, schematic, or transistors for the whole IP (the
+extracted sensor with every other block from its schematic).
 
-| Row | Limit | Result | Source | Status |
-|---|---|---|---|---|
-| Sensor nonlinearity after trim at 0 and 100 C | at most 2.0 C | 5.32 C (typ), 5.46 C in samples | schematic | missed |
-| Supply shift, 1.08 to 1.32 V | at most 3.0 C | 1.52 C (fast_hot), 1.51 C in samples | schematic | met |
-| PSRR, DC to 1 MHz | at least 26 dB | 34.2 dB (slow_cold) | schematic | met |
-| Start-up after a 10 us and a 1 ms ramp | at most 20 us | 0.03 us (slow_cold), 0 us | schematic | met |
-| Least core or bias current after start-up | at least 1 uA | 3.37 uA (slow_cold) | schematic | met |
-| OTA1 and OTA2 DC gain, worse phase | at least 60 dB | 76.1 and 76.4 dB (fast_hot) | schematic | met |
-| OTA1 and OTA2 phase margin, worse phase | at least 60 deg | 90.0 and 66.4 deg (fast_hot) | schematic | met |
-| Common-mode loop phase margin | at least 45 deg | 86.7 deg (slow_cold) | schematic | met |
-| OTA1 gain and phase margin in samples | at least 60 dB, 60 deg | 81.2 dB, 92.3 deg | schematic | met |
-| Integrator 1 density shift in samples | at most 0.02 | 0.0055 | schematic | met |
-| Density against prediction, 256 cycles from reset | at most 0.02 | 0.0025 (typ), 0.0008 (slow_cold), 0.0104 (fast_hot) | transistors | met |
-| Power at 1.2 V and 27 C | at most 200 uW | 91.5 uW | transistors | met |
-| Model agreement, temperature error, decimator rows | | not built | | pending |
+| Row | Limit | typ | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Sensor nonlinearity after trim at 0 and 100 C | at most 2.0 C | 0.08 C | 0.62 C | 0.34 C | extracted | met |
+| The same in samples | at most 2.0 C | 0.12 C | | | extracted | met |
+| Supply shift, 1.08 to 1.32 V | at most 3.0 C | 0.73 C | 0.86 C | 0.71 C | extracted | met |
+| The same in samples | at most 3.0 C | 0.73 C | | | extracted | met |
+| PSRR, DC to 1 MHz | at least 26 dB | 39.7 dB | 39.5 dB | 40.0 dB | extracted | met |
+| Settling after a 10 us ramp | at most 20 us | 2.5 us | 6.9 us | 0 us | extracted sensor, schematic bias | met |
+| Settling after a 1 ms ramp | at most 20 us | 0 us | 0 us | 0 us | extracted sensor, schematic bias | met |
+| Least sensor, branch or bias current after start-up | at least 1 uA | 1.92 uA | 1.31 uA | 3.02 uA | extracted sensor, schematic bias | met |
+| OTA1 DC gain, worse phase | at least 60 dB | 81.1 dB | 83.7 dB | 75.4 dB | schematic | met |
+| OTA1 phase margin, worse phase | at least 60 deg | 89.4 deg | 97.2 deg | 87.2 deg | schematic | met |
+| OTA2 DC gain, worse phase | at least 60 dB | 81.6 dB | 84.3 dB | 76.3 dB | schematic | met |
+| OTA2 phase margin, worse phase | at least 60 deg | 70.6 deg | 72.5 deg | 65.8 deg | schematic | met |
+| Common-mode loop phase margin | at least 45 deg | 81.4 deg | 81.1 deg | 82.6 deg | schematic | met |
+| OTA1 gain and phase margin in samples | at least 60 dB, 60 deg | 80.8 dB, 89.1 deg | | | schematic | met |
+| Integrator 1 density shift in samples | at most 0.02 | 0.0048 | | | schematic | met |
+| Density against prediction, 256 cycles from reset | at most 0.02 | 0.00008 | 0.0036 | 0.0011 | transistors | met |
+| Power at 1.2 V and 27 C | at most 200 uW | 100.1 uW | | | transistors | met |
+| Model agreement, temperature error, decimator rows | | not built | | | | pending |
+
+Both stretch rows are met on the extracted netlist: the supply shift is
+0.86 C at worst against 1.0 C, and the rejection at 1 MHz 40.04 to 40.10 dB
+against 40 dB. The drawn core measures 56,159 um2, is clean in the kit's DRC
+deck, matches its schematic in LVS, and its own row (nonlinearity, the
+configuration signoff/ts_sensor.toml) gives SIGNOFF PASS. The project's own
+measurement of LU.b and of the wide-line spacing finds no violation.
 
 The project's own rows are listed below, from the same run.
 
-| Row | Bound | Result | Status |
-|---|---|---|---|
-| Comparator, 1 mV resolved | at most 100 ns | 1.59 ns (slow_cold) | met |
-| Comparator reset clears D = 1 | 1 | 1 at every corner | met |
-| Reset sequence errors of ts_clkgen | 0 | 0 at every corner | met |
-| Non-overlap gap | at least 5 ns | 7.7 ns (fast_hot) | met |
-| Integrator 1 density shift at the corners | at most 0.02 | 1.7e-5 (fast_hot) | met |
-| OTA1 and OTA2 input common mode | 0.25 to 0.35 V | 0.303 to 0.311 V | met |
-| Density corrected by integrator 1's final state | at most 0.005 | 0.0001 (typ), 0.0008 (slow_cold), 0.0093 (fast_hot) | missed at fast_hot |
-| CPU time of the whole-IP run | at most 480 s | 1807 s (typ), 1788 s (slow_cold), 1797 s (fast_hot) | missed |
+| Row | Bound | typ | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Comparator, 1 mV resolved | at most 100 ns | 0.77 ns | 1.59 ns | 0.56 ns | schematic | met |
+| Comparator reset clears D = 1 | 1 | 1 | 1 | 1 | schematic | met |
+| Reset sequence errors of ts_clkgen | 0 | 0 | 0 | 0 | schematic | met |
+| Non-overlap gap | at least 5 ns | 11.1 ns | 16.5 ns | 8.4 ns | schematic | met |
+| Integrator 1 density shift at the corners | at most 0.02 | 4e-6 | 5e-6 | 2.2e-5 | schematic | met |
+| OTA1 input common mode | 0.25 to 0.35 V | 0.307 V | 0.303 V | 0.315 V | transistors | met |
+| OTA2 input common mode | 0.25 to 0.35 V | 0.312 V | 0.307 V | 0.319 V | transistors | met |
+| Density corrected by integrator 1's final state | at most 0.005 | 5e-6 | 0.00017 | 1.8e-5 | transistors | met |
+| Common-mode levels at the end of reset | at most 20 mV | 5.1 mV | 2.7 mV | 16.4 mV | transistors | met |
+| Least saturation margin of ts_sensor | at least 0.1 V | | 0.135 V | | extracted | met |
+| VSENS after a ramp against the operating point | at most 1 mV | 7e-5 mV | 6e-5 mV | 2e-5 mV | extracted sensor, schematic bias | met |
+| Sensor output noise, 1 Hz to 1.95 kHz (estimate from .noise) | at most 100 mK | 16.4 mK | 15.0 mK | 17.3 mK | extracted | met |
+| Accepted time points a cycle, whole-IP run | at most 250 | 648 | 657 | 586 | transistors | missed |
 
-The whole-IP run at typ gives VSENS = 0.474 V, a density of 0.5273 against a
-prediction of 0.5248, and swings of 0.160 V and 0.082 V a side on
-integrators 1 and 2. The CPU time is that of one ngspice thread for the
-whole IP, a 9-cycle run that finds a cycle with D = 1 and the measured run
-of 265 cycles, which asserts RST in that cycle and releases it before the
-256-cycle window, measured while the other benches of the run share the
-eight cores. The same runs took 1371 to 1582 s in two earlier CI runs of the
-same circuits, and the whole CI run took 29 to 38 minutes on 8 cores against
-the 30 minutes that it aims at. At fast_hot most of the density error comes
-from the load that the sampler puts on VSENS (design failures, Section 2.3).
-The stretch rows are missed: the supply shift is 1.52 C against 1.0 C, and
-PSRR at 1 MHz is 34.9 dB at slow_cold against 40 dB. Every open item, with
-its reason, is in signoff/pending, which `make test` prints.
+The whole-IP run took 1493, 1487 and 1348 s of one ngspice thread at typ,
+slow_cold and fast_hot (printed by the bitstream bench, not gated), while
+the other benches of the run shared the eight cores, and the whole CI run
+took 31.9 minutes, against the 480 s a corner and the 30 minutes that the
+architecture aims at. Time points must be forced through every switching
+burst to keep ngspice from stopping (Design Failures of the Temperature
+Sensor, Section 2.2), which sets the count. At typ the run gives VSENS =
+0.509 V, a density of 0.5117 against a prediction of 0.5116, and swings of
+0.154 V and 0.085 V a side on integrators 1 and 2. The range crossings are
+recorded in doc/crossings.md. Every open item, with its reason, is in
+signoff/pending, which `make test` prints.
 
 ## 3. Use
 
