@@ -124,7 +124,9 @@ burst to keep ngspice from stopping (Design Failures of the Temperature
 Sensor, Section 2.2), which sets the count. At typ the run gives VSENS =
 0.509 V, a density of 0.5117 against a prediction of 0.5116, and swings of
 0.154 V and 0.085 V a side on integrators 1 and 2. The range crossings are
-recorded in doc/crossings.md. Every open item, with its reason, is in
+recorded in doc/crossings.md (`make crossings` on commit df85dd3, before the
+fast start-up ramp got its 20 ns step), where every row is met at all four
+crossings. Every open item, with its reason, is in
 signoff/pending, which `make test` prints.
 
 ## 3. Use
