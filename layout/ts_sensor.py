@@ -110,9 +110,8 @@ class Canvas:
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.index[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def pad(self, layer, x, y, size=VIA_PAD, height=None):
-        height = height or size
-        self.box(layer, x - size // 2, y - height // 2, x + size // 2, y + height // 2)
+    def pad(self, layer, x, y, size=VIA_PAD):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
     def via(self, lower, upper, x, y):
         # Vias from Metal<lower> to Metal<upper> with pads on every level
@@ -157,7 +156,6 @@ def shapes_of(layout, cell, layer):
 
 class Unit:
     def __init__(self, layout, name, device, nets):
-        self.name = name
         self.cell = layout.create_cell(f"unit_{name}")
         self.pins = []
         self.nets = nets
@@ -376,9 +374,10 @@ def main():
         bands[home]["high"] += pins
 
     # Nets that reach more than one band rise in columns left of the bands
-    shared = sorted((net for net in {p[0] for band in bands for p in band["low"] + band["high"]}
-                     if sum(any(p[0] == net for p in band["low"] + band["high"]) for band in bands) > 1),
-                    key=lambda net: (net in LOW_TRACKS, LOW_TRACKS[::-1].index(net) if net in LOW_TRACKS else 0, net))
+    # VSENS takes the outermost column, with VSS beside it
+    reach = [{pin[0] for pin in band["low"] + band["high"]} for band in bands]
+    shared = {net for net in set().union(*reach) if sum(net in nets for nets in reach) > 1}
+    shared = sorted(shared - set(LOW_TRACKS)) + [net for net in LOW_TRACKS[::-1] if net in shared]
     left = min(band["left"] for band in bands)
     column = {net: left - 1000 - k * SLOT for k, net in enumerate(shared)}
     levels = {}
