@@ -16,6 +16,7 @@ GDS     := build/layout/ts_sensor.gds
 all: layout
 	$(PYTHON) -c "import numpy"
 	ngspice --version > /dev/null
+	iverilog -V > /dev/null
 
 # Whole IP at the typical corner, 27 C: density and sensor voltage
 run: all
@@ -28,10 +29,13 @@ $(GDS): layout/ts_sensor.py ip/ts_sensor.sp
 	mkdir -p $(dir $@)
 	klayout -zz -r layout/ts_sensor.py -rd netlist=ip/ts_sensor.sp -rd gds=$@
 
-# Picture of the layout for the documents, committed
+# Pictures of the layout and the datasheet's curves, committed
 plots: $(GDS)
 	klayout -zz -r layout/ts_sensor.py -rd netlist=ip/ts_sensor.sp -rd gds=$(GDS) \
 		-rd png=doc/ts_sensor_layout.png
+	signoff sim signoff/tsense.toml sensor_dc sensor_psrr model_trim spectrum --corner typ,slow_cold,fast_hot \
+		--samples 0 -j 3 --out build/plots > build/plots.log
+	$(PYTHON) -m measure.plots build/plots/spec doc
 
 # Each block's shortest bench at the range crossings, outside CI; the
 # record is committed, failures too

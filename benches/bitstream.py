@@ -5,11 +5,14 @@
 # Runs at each corner from the project root, with the kit header and the leaf
 # cells that signoff writes. A first short run finds a cycle in which D is
 # high; the measured run then asserts RST while D = 1, so the forced D = 0 of
-# the first cycle after release is exercised from the wrong state.
+# the first cycle after release is exercised from the wrong state. The
+# decimator runs beside the circuit in Icarus, and the model then runs the
+# same window from its own block runs at the corner.
 
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,13 +20,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.data import MeasureError, read_table, report
-from measure.density import COLUMNS, measure
+from measure.density import COLUMNS, measure, window_bits
 from measure.levels import reset_levels
+from measure.sinc3 import first_word
 from measure.waveform import crossings
+from model import parameters, simulate as model
 from transient import forced_source, run, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
+COSIM_SOURCES = ["benches/sinc3_cosim.sv", "rtl/ts_sinc3.sv"]
+COSIM_VVP = "sinc3_cosim.vvp"
+COSIM_LOG = "sinc3_cosim.txt"
 
 PERIOD     = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -54,9 +62,19 @@ PHASES        = ("p1", "p1d", "p2", "p2d")
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, vdd, rst, stop, data, windows):
+def deck(header, netlist, vdd, rst, stop, data, windows, decimator=False):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     reset = " ".join(f"{time:.9g} {level:.4g}" for time, level in rst)
+    cosim = ""
+    if decimator:
+        # One threshold for both levels: a band between them gives X, and
+        # 0 to X to 1 is two rising edges in Verilog
+        cosim = f"""* Decimator in Icarus, on the synchronised reset of the modulator
+.model cosim_bridge adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g})
+ABRIDGE [clki xtop.xmod.rsti bs] [dclk drst dbs] cosim_bridge
+ADEC    [dclk drst dbs] [dvalid] sinc3_vvp
+.model sinc3_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"]
+"""
     return f"""* bitstream run
 .include {header}
 .include {netlist}
@@ -78,6 +96,7 @@ VRN   VRNS 0 {VREFN}
 RRN   VRNS VREFNI 1k
 CBS   BS 0 50f
 
+{cosim}
 * Forced time points
 {forced_source(windows, stop)}
 
@@ -122,6 +141,14 @@ echo "vsens_dc = $&vsens"
 .endc
 .end
 """
+
+
+def compile_decimator(folder):
+    sources = [str(ROOT / source) for source in COSIM_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", COSIM_VVP] + sources,
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed on the decimator: {result.stderr.strip()}")
 
 
 def time_points(log, name):
@@ -229,7 +256,9 @@ def main():
     reset = power_on + [(assert_at, 0), (assert_at + 2e-9, vdd), (release_at, vdd), (release_at + 2e-9, 0)]
     stop = edge(high + 4 + CYCLES) + 0.1e-6
     windows = edge_windows(stop, offsets, BURST_WINDOW, [power_on[-1][0], assert_at, release_at])
-    log = simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat", windows))
+    compile_decimator(folder)
+    log = simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat", windows,
+                                             decimator=True))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
     points = time_points(log, "bitstream")
 
@@ -249,6 +278,17 @@ def main():
     cs, cdac, ci = capacitors()
     figures = measure(table, vdd, VREFP, VREFN, VREFX, vsens_dc, cs, cdac, ci, CYCLES)
     figures.update(levels)
+
+    # First word of the co-simulated decimator against the same bits
+    bits = window_bits(table, vdd, CYCLES)[1].astype(int)
+    figures.update(first_word(folder / COSIM_LOG, bits))
+
+    # Model over the same window, from its own block runs at this corner
+    values, sweep = parameters.corner(folder / "model", header, netlist, vdd)
+    rout = sweep.at(float(os.environ["SIGNOFF_TEMP"]))[1]
+    model_bits = model.window_bits(values, vsens_dc, rout, CYCLES, folder / "model" / "window")
+    figures["model_density"] = float(np.mean(model_bits))
+    figures["model_error"] = abs(figures["model_density"] - figures["density"])
     figures.update({
         "vsens_dc_v":         vsens_dc,
         "reset_cycle":        high,

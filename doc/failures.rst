@@ -318,3 +318,70 @@ VSENS the track beside the ground ring with VSS above it, puts PB and BP on
 the top tracks beside VDD, and connects CBP in the channel of the band that
 holds BP. The extracted rejection is 39.5 to 40.0 dB, and 40.0 to 40.1 dB at
 1 MHz (sensor_psrr at the three corners, extracted).
+
+5. Model and decimator
+======================
+
+5.1 Sampler load in the model
+-----------------------------
+
+The first model took the sampler's load on VSENS as its mean current,
+Cs1 f (VSENS - VREFX) / 2, through the sensor's DC output resistance. That
+shift is about twice the one that is sampled. A transient of the extracted
+sensor driven by an ideal sampler gave 0.79 mV sampled at the end of P1
+against a mean shift of 1.62 mV (fast_hot, 125 C), and 0.43 mV against
+0.93 mV (slow_cold, -40 C), because the 10 pF filter supplies the kick and
+has largely recovered by the end of P1. With the mean load the model's
+window held 51 ones at fast_hot against 50 on the transistors. The model
+now takes the kick as charge sharing between Cs1 and the sensor's output
+capacitance (COUT, from a 1 MHz AC run of the sensor), recovering through
+the output resistance for half a period. It gives 0.60 and 0.28 mV, 25 to
+35 % below the transient, because the output impedance has two poles. The
+mean-load figures in the architecture's budget of the sampler shift
+therefore overstate it about twofold.
+
+5.2 Reset release of the decimator at the clock edge
+----------------------------------------------------
+
+The decimator takes rst_n from the modulator's synchroniser, and the first
+cut released its registers directly from it. The first constraint file
+assumed that the release came at least 5 ns after CLK rose. The whole-IP
+runs show it 0.43 ns after CLK at fast_hot and 1.07 ns at slow_cold, which
+is a removal race on the same edge that takes the first bit. The release is
+now retimed by one register on the falling edge of CLK, so every other
+register leaves reset 500 ns before the rising edge that takes the first
+bit, and the constraint file gives rst_n 0.4 to 5 ns after CLK.
+
+5.3 Clock edges doubled in the co-simulation
+--------------------------------------------
+
+The first co-simulation deck bridged CLK into Icarus with separate low and
+high thresholds. Between them the bridge gives an unknown level, and in
+Verilog both 0 to X and X to 1 are rising edges, so the decimator counted
+two samples a cycle (test deck with a pulse clock). Both thresholds are now
+VDD / 2.
+
+5.4 A string parameter that Icarus does not override
+----------------------------------------------------
+
+Icarus 13 does not pass a value given with -P on to a parameter of type
+string, so the sensor model's table file cannot be named from the command
+line. The words testbench names sensor.txt, which the bench writes into its
+own run folder.
+
+5.5 Time points added by the co-simulation
+------------------------------------------
+
+With the decimator co-simulated, the whole-IP run at typ took 1027
+accepted time points a cycle against 648, and 2447 s of one thread against
+1493 s (bitstream bench at typ, signoff sim of the tree that added the
+co-simulation, against the CI run of d758aa3). The decimator's first word
+equalled the bit-true sinc3 of the same bits. Paired 30-cycle runs of the
+same deck at typ gave 17,954 accepted points without any XSPICE instance and
+28,226 with the bridge alone, with the bridge on CLK alone, and with a bridge
+on the constant VREFX alone, so the cost comes with the first event-driven
+instance in the circuit and not from the decimator or its edges. ngspice
+then solves the operating point with its event-driven algorithm and takes
+the transient steps under its event breakpoint rules. No setting that
+restores the plain step control was found. The co-simulation is kept, and
+the cost is listed with tsense:spec:bitstream_points and ci_time.

@@ -12,14 +12,18 @@ from measure.waveform import cycle_edges, transient_time, value_at, window
 COLUMNS = ("clk", "bs", "rsti", "o1p", "o1n", "o2p", "o2n", "idd")
 
 
+def window_bits(table, vdd, cycles):
+    # Bit of cycle k is read at CLK rising edge k + 1
+    time = transient_time(table)
+    edges = cycle_edges(time, table.column("clk"), table.column("rsti"), vdd / 2, cycles)
+    return edges, value_at(time, table.column("bs"), edges[1:]) > vdd / 2
+
+
 def measure(table, vdd, vrefp, vrefn, vrefx, vsens_dc, cs, cdac, ci, cycles):
     time = transient_time(table)
     signal = {name: table.column(name) for name in COLUMNS}
-    edges = cycle_edges(time, signal["clk"], signal["rsti"], vdd / 2, cycles)
+    edges, bits = window_bits(table, vdd, cycles)
     start, stop = edges[0], edges[-1]
-
-    # Bit of cycle k is read at CLK rising edge k + 1
-    bits = value_at(time, signal["bs"], edges[1:]) > vdd / 2
     y = np.where(bits, 1.0, -1.0)
     density = float(np.mean(bits))
 

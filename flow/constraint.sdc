@@ -1,0 +1,37 @@
+# ============================================================================
+# constraint.sdc   Clock and port timing of the sinc3 decimator
+# ============================================================================
+
+current_design ts_sinc3
+
+set clk_period 1000.0
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# The comparator drives bs from 150 ns after CLK falls and holds it until
+# the next fall, while the decimator samples it on CLK rising
+set_input_delay -clock clk -clock_fall -max 150.0 [get_ports bs]
+set_input_delay -clock clk -clock_fall -min 0.0   [get_ports bs]
+
+# rst_n is asserted asynchronously. The modulator's synchroniser releases
+# it 0.43 to 1.07 ns after CLK rises in the whole-IP runs, and the
+# decimator retimes the release to the falling edge.
+set_input_delay -clock clk -max 5.0   [get_ports rst_n]
+set_input_delay -clock clk -min 0.4   [get_ports rst_n]
+
+# dout and dvalid are read on the next CLK rising edge
+set_output_delay -clock clk -max 500.0 [all_outputs]
+set_output_delay -clock clk -min 0.0   [all_outputs]

@@ -11,9 +11,11 @@ so VSENS does not follow the supply, and a PTAT current from a
 weak-inversion beta multiplier on rppd, added to the output stack, cancels
 the curvature of VSENS. A second-order one-bit switched-capacitor
 delta-sigma modulator clocked at 1 MHz turns VSENS against the reference
-VREFX into a bitstream whose density is a function of temperature. A sinc3
-decimator at an oversampling ratio of 256 is planned after the modulator and
-is not built yet.
+VREFX into a bitstream whose density is a function of temperature, and a
+sinc3 decimator at an oversampling ratio of 256 turns the bitstream into one
+25-bit word every 256 us. A real-number SystemVerilog model of the sensor
+and the modulator, with its parameters from block runs at each corner,
+gives the decimated temperature error after the two-point trim.
 
 The IP runs on sg13_lv devices from 1.08 to 1.32 V over -40 to 125 C. Every
 block is a hand-written SPICE subcircuit on the kit's devices, with rppd
@@ -46,6 +48,7 @@ The cells are listed below.
 | ts_clkgen | hand-written from gate subcircuits, 90 transistors: reset synchroniser, non-overlapping phases with delayed copies, comparator clock falling with P1, DAC phases gated by D and RDY |
 | ts_integrator | Ci pair with a differential reset and its input plates to VCMI, Cdac pair; the OTA is placed beside it |
 | ts_modulator, ts_top | the loop with a1 = 0.2, b2 = 0.4, a2 = 0.5 and Cs / Cdac = 1.5, and the whole IP |
+| ts_sinc3 | sinc3 decimator in SystemVerilog, three integrators and three combs of 25 bits, reset release retimed to the falling clock edge |
 
 The top cell ts_top has the ports below.
 
@@ -57,6 +60,12 @@ The top cell ts_top has the ports below.
 | VREFX | input | reference that VSENS is sampled against (0.50 V) |
 | VREFP, VREFN | input | DAC references (0.85 V and 0.25 V) |
 | BS | output | bitstream, valid from 150 ns after CLK falls |
+
+The decimator ts_sinc3 has the ports clk, rst_n (asynchronous, active low,
+driven by the modulator's synchronised reset), bs, dout[24:0] (full scale
+2^24) and dvalid, a one-cycle strobe with each new word from the third word
+after reset on. The datasheet (doc/datasheet.rst) gives the word's use and
+the trim.
 
 ## 2. Results
 
@@ -131,8 +140,11 @@ signoff/pending, which `make test` prints.
 
 ## 3. Use
 
-The project needs ngspice 45, KLayout with the IHP SG13G2 kit under PDK_ROOT
-(default /opt/pdk), python3 with NumPy, pytest and the klayout module, and
+The project needs ngspice 45 with its d_cosim code model and Icarus
+Verilog's ivlng library, Icarus Verilog 13, Yosys, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), KLayout with
+the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), python3 with NumPy,
+pytest and the klayout module (and matplotlib for `make plots`), and
 `signoff`, the sign-off command that judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every item that failed is listed in signoff/pending.
@@ -158,7 +170,9 @@ run` on every configuration in signoff/:
 run outside CI and write records that are committed: `make crossings` runs
 each block's shortest bench at the crossings of the supply, temperature,
 process and passive ranges into doc/crossings.md, and `make plots` draws
-doc/ts_sensor_layout.png from the layout.
+doc/ts_sensor_layout.png from the layout and the datasheet's curves from a
+`signoff sim` run of sensor_dc, sensor_psrr and model_trim at the three
+corners.
 
 ## 4. Files
 
@@ -166,8 +180,11 @@ doc/ts_sensor_layout.png from the layout.
 |---|---|
 | ip/ | one SPICE file for each cell |
 | layout/ | the klayout.db script that draws ts_sensor, and rules.py, the own measurement of LU.b and wide-line spacing |
-| benches/ | ngspice testbenches, the bitstream and integrator 1 command benches, and the crossings configuration |
-| measure/ | trim fit, supply shift, PSRR, start-up, saturation margin, density, reset levels and offset measurement |
-| tests/ | pytest tests of measure/ and of the rule measurement, their cases in tests/cases/, planted faults in tests/faults/ |
+| benches/ | ngspice testbenches, the bitstream, integrator 1, model_trim and sinc3 command benches, the decimator's co-simulation harness, and the crossings configuration |
+| measure/ | trim fit, supply shift, PSRR, start-up, saturation margin, density, reset levels, offset, decimated trim and bit-true sinc3 measurement, and the datasheet's plots |
+| model/ | the real-number model of the sensor and modulator, its testbenches, and the block runs and Icarus runs that feed it |
+| rtl/ | the sinc3 decimator, its self-checking testbench around the model and its reset test |
+| flow/ | the decimator's OpenROAD flow configuration, constraints and flow script |
+| tests/ | pytest tests of measure/, model/, the benches' parsers and the rule measurement, their cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the IP and of the drawn core, the specification's limits, open items |
-| doc/ | design note, design review, design failures, range crossings, layout picture |
+| doc/ | datasheet with its curves, design note, design review, design failures, range crossings, layout picture |
