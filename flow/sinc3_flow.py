@@ -2,7 +2,7 @@
 # ============================================================================
 # sinc3_flow.py   OpenROAD flow and corner timing of ts_sinc3
 # ============================================================================
-# Each corner is timed in its own session with its own Liberty, so that no
+# Each corner is timed in its own openroad run with its own Liberty, so that no
 # latency of one corner leaks into the other. Both corners read the SPEF that
 # the flow extracts from the routed design with OpenRCX (the platform's one
 # set of rules, so the wires are the same at both corners). Recovery and

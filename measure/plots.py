@@ -87,7 +87,7 @@ def spectrum(runs, out, source):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(table.scale, table.column("density"), color="tab:blue", linewidth=0.6)
     axes.axvline(1e6 / 512, color="grey", linestyle="--")
-    axes.set(xlabel="Frequency (Hz)", ylabel="PSD (FS^2/Hz)", title="Bitstream spectrum at typ, model")
+    axes.set(xlabel="Frequency (Hz)", ylabel="PSD of the bits as ±1 (1/Hz)", title="Bitstream spectrum at typ, model")
     axes.grid(True, which="both", alpha=0.3)
     save(figure, out / "bitstream_spectrum.png", source)
 

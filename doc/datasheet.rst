@@ -1,0 +1,246 @@
+.. ============================================================================
+.. datasheet.rst   Datasheet of the temperature sensor IP
+.. ============================================================================
+
+==================================================
+Supply-Insensitive Temperature Sensor, IHP SG13G2
+==================================================
+
+1. Description
+==============
+
+The IP measures die temperature on a 1.2 V rail that it shares with digital
+logic. A four-transistor threshold-voltage cell with a self-biased pMOS
+mirror gives a voltage VSENS that falls by about 2 mV/K and does not follow
+the supply, and a PTAT current from a weak-inversion beta multiplier cancels
+most of its curvature. A second-order one-bit switched-capacitor
+delta-sigma modulator at 1 MHz compares VSENS with the reference VREFX, and
+the sinc3 decimator ts_sinc3 turns its bitstream into one 25-bit word every
+256 us. After a two-point trim at 0 and 100 C the word gives the temperature
+from -40 to 125 C.
+
+The analog part, ts_top, is a set of hand-written SPICE subcircuits on the
+kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. The sensor
+core ts_sensor is drawn and its rows are judged on the extracted netlist.
+The decimator is synthesisable SystemVerilog, placed and routed by the kit's
+stock OpenROAD flow.
+
+2. Ports
+========
+
+The analog top cell ts_top has the ports below.
+
+========  =========  ==============================================================
+Port      Direction  Function
+========  =========  ==============================================================
+VDD       supply     1.08 to 1.32 V, shared with logic
+VSS       supply     ground
+CLK       input      1 MHz, 50 % duty; P1 follows CLK high
+RST       input      active high, asynchronous; released at the start of a P1
+VREFX     input      reference that VSENS is sampled against, 0.50 V
+VREFP     input      upper DAC reference, 0.85 V
+VREFN     input      lower DAC reference, 0.25 V
+BS        output     bitstream, valid from 150 ns after CLK falls until the next fall
+========  =========  ==============================================================
+
+The decimator ts_sinc3 has the ports below. Its rst_n is the inverse of the
+modulator's synchronised reset, so that its first bit is the forced bit of
+the modulator's first cycle.
+
+========  =========  ==============================================================
+Port      Direction  Function
+========  =========  ==============================================================
+clk       input      CLK of the modulator; bs is taken on the rising edge
+rst_n     input      active low, asynchronous; the release is retimed to the falling edge
+bs        input      BS of the modulator
+dout      output     25-bit word, full scale 2^24; dout / 2^24 is the bit density
+dvalid    output     one-cycle strobe with each new word, from the third word after reset
+========  =========  ==============================================================
+
+3. Operating conditions
+=======================
+
+The IP is specified under the conditions below.
+
+=====================  ==================  ============================================
+Quantity               Value               Note
+=====================  ==================  ============================================
+Supply                 1.08 to 1.32 V      1.2 V nominal
+Temperature            -40 to 125 C        junction
+Clock                  1 MHz               from the system; 256 cycles a word
+VREFX, VREFP, VREFN    0.50, 0.85, 0.25 V  each through at most 1 kOhm
+Process corners        tt, ss, ff          with the resistor and capacitor corners
+=====================  ==================  ============================================
+
+4. Characteristics
+==================
+
+4.1 Temperature measurement
+---------------------------
+
+The table gives the specification's rows at the three corners, typ (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot
+(ff, 1.32 V, 125 C, fast passives). Sensor rows sweep the temperature from
+-40 to 125 C at each corner. Every figure is labelled with its source: the
+model, the schematic, the extracted sensor, or transistors for the whole
+circuit with the extracted sensor. The figures come from the CI run of
+commit 79f2f53 (``.ci/run`` on a clean clone with an empty HOME,
+2026-12-25).
+
+======================================  ==========  ========  =========  ========  ==================
+Row                                     Limit       typ       slow_cold  fast_hot  Source
+======================================  ==========  ========  =========  ========  ==================
+Sensor nonlinearity after trim          max 2.0 C   0.08 C    0.62 C     0.34 C    extracted
+The same, 30 samples at typ (worst)     max 2.0 C   0.12 C                         extracted
+Sensor shift, 1.08 to 1.32 V            max 3.0 C   0.73 C    0.86 C     0.71 C    extracted
+The same, 30 samples at typ (worst)     max 3.0 C   0.73 C                         extracted
+Sensor PSRR, DC to 1 MHz                min 26 dB   39.7 dB   39.5 dB    40.0 dB   extracted
+Sensor PSRR at 1 MHz (stretch)          min 40 dB   40.0 dB   40.1 dB    40.1 dB   extracted
+Settling after a 10 us ramp             max 20 us   2.5 us    6.9 us     0 us      extracted
+Settling after a 1 ms ramp              max 20 us   0 us      0 us       0 us      extracted
+Least core, branch or bias current      min 1.0 uA  1.92 uA   1.31 uA    3.02 uA   extracted
+OTA1 DC gain, worse phase               min 60 dB   81.1 dB   83.7 dB    75.4 dB   schematic
+OTA1 phase margin, worse phase          min 60 deg  89.4 deg  97.2 deg   87.2 deg  schematic
+OTA2 DC gain, worse phase               min 60 dB   81.6 dB   84.3 dB    76.3 dB   schematic
+OTA2 phase margin, worse phase          min 60 deg  70.6 deg  72.5 deg   65.8 deg  schematic
+CMFB phase margin                       min 45 deg  81.4 deg  81.1 deg   82.6 deg  schematic
+Density against prediction              max 0.02    0.0001    0.0036     0.0011    transistors
+Model density against transistors       max 0.01    0         0          0         model, transistors
+Decimated temperature error after trim  max 2.5 C   0.18 C    0.46 C     0.32 C    model
+Power at 1.2 V, 27 C                    max 200 uW  100.1 uW                       transistors
+======================================  ==========  ========  =========  ========  ==================
+
+The start-up rows run the extracted sensor with ts_bias from its schematic.
+The samples are 30 fixed-seed mismatch runs at typ.
+
+The sensor's noise is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. It is
+16.4, 15.0 and 17.3 mK rms from 1 Hz to 1.95 kHz at the three corners,
+referred to temperature through the slope, against the project's bound of
+100 mK.
+
+4.2 Modulator and decimator
+---------------------------
+
+The modulator is the Boser-Wooley loop with a1 = 0.2, b2 = 0.4, a2 = 0.5
+and Cs / Cdac = 1.5. Its input is u = 1.5 (VSENS - VREFX) / (VREFP - VREFN),
+and the bit density is (1 + u) / 2, from 0.15 to 0.85 over the sensor's span
+at every corner. The decimator's figures below come from the same run.
+
+==========================================  ========  ========  ======
+Row                                         Limit     Value     Source
+==========================================  ========  ========  ======
+Failed checks of the decimator's testbench  max 0     0         logic
+Unknown outputs after reset in Icarus       max 0     0         logic
+Worst slack, slow library, 5 % derate       min 0 ns  0.344 ns  routed
+Worst slack, fast library, 5 % derate       min 0 ns  0.115 ns  routed
+Routing violations                          max 0     0         routed
+==========================================  ========  ========  ======
+
+The decimator has 1,787 cells without fill (187 flip-flops) on 23,239 um2 of
+cell area, routed with the stock flow in 135 s. Setup has hundreds of
+nanoseconds to spare at 1 MHz, and both slacks are set by hold. In the
+whole-IP run the co-simulated decimator's first word equals the bit-true
+sinc3 of the same 256 bits at every corner, and the model's window holds
+exactly as many ones as the transistors' (131, 203 and 50 of 256 at typ,
+slow_cold and fast_hot).
+
+The modulator offset before trim, the decimated density at 27 C against
+(1 + u) / 2 with the same VSENS, is -0.00003, -0.00051 and 0.00025 of full
+scale at typ, slow_cold and fast_hot, or 0.02, 0.23 and -0.13 C (model_trim,
+model). A 65,536-cycle run of the model at typ gives 0.54 mK rms of
+quantisation noise in the decimator's band and a noise slope of 41 dB a
+decade (spectrum bench, run by ``make plots`` on the tree of commit
+79f2f53).
+
+4.3 Using the word
+------------------
+
+A word is valid when dvalid is asserted. The first two words after reset
+carry 0.169 and 0.835 of the kernel's weight and are not flagged. The
+temperature is
+
+    T = (dout / 2^24 - D0) / S
+
+where D0 is the density at 0 C and S the slope in density per kelvin, both
+taken from words at two known temperatures (0 and 100 C in the rows above).
+The density falls with temperature, so S is negative (about -0.0021 /K).
+
+5. Curves
+=========
+
+The curves below are drawn by ``make plots`` from a ``signoff sim`` run of
+sensor_dc, sensor_psrr, model_trim and spectrum at the three corners, on
+the tree of commit 79f2f53.
+
+.. figure:: sensor_output.png
+
+   VSENS against temperature, extracted.
+
+.. figure:: sensor_error.png
+
+   Error of VSENS after the trim at 0 and 100 C, extracted.
+
+.. figure:: temperature_error.png
+
+   Error of the decimated word after the same trim, model.
+
+.. figure:: sensor_psrr.png
+
+   Rejection of supply ripple at VSENS at typ, extracted.
+
+.. figure:: bitstream_spectrum.png
+
+   Spectrum of 65,536 bits at typ, model. The dashed line marks the
+   decimator's band edge of 1.95 kHz.
+
+.. figure:: ts_sensor_layout.png
+
+   Layout of ts_sensor, 56,159 um2.
+
+6. Model
+========
+
+The real-number model (model/ts_sensor_model.sv and
+model/ts_modulator_model.sv) holds the sensor as a table of VSENS and its
+output resistance against temperature, and the two integrators as difference
+equations with the leakage and gain error of a finite OTA gain, the
+capacitor ratios, the reference levels and the comparator's offset. The
+sampler's kick on VSENS is taken as charge sharing with the sensor's output
+capacitance, recovering through its output resistance for half a period.
+Each bench that uses the model first runs the blocks at its own corner: the
+sensor's DC sweep with a load step and a 1 MHz AC point, both OTAs' DC gain
+and input capacitance with ts_bias, and the kit's cap_cmim at the sizes of
+the modulator's netlist. The comparator's offset is zero at the corners,
+which carry no mismatch.
+
+7. Verification
+===============
+
+``signoff run`` judges every row on two configurations, signoff/tsense.toml
+(the specification's rows, kind models) and signoff/ts_sensor.toml (DRC, LVS
+and extraction of the drawn core). The whole circuit runs in ngspice for 256
+cycles from reset at every corner, with the decimator co-simulated in Icarus
+through d_cosim. Four planted faults are checked: a start-up pull-up with its
+gate on VDD (start-up current), a decimal slip in the width of the
+correction's output device (the model's temperature error), a channel-track
+pitch under the Metal4 space rule (DRC), and a comb delay register loaded
+from the wrong stage (the decimator's bench). Each was caught in the CI run
+of commit 79f2f53.
+
+The items below are open and listed in signoff/pending.
+
+=====================  =================================================================
+Item                   Reason
+=====================  =================================================================
+bitstream_points       930 to 1,032 accepted time points a cycle in the whole-IP run
+                       against 250, out of reach after three recorded attempts. Points
+                       are forced through every switching burst, and the co-simulated
+                       decimator adds about 380 a cycle.
+ci_time                the CI run took 45.3 minutes against the 30 that it aims at, set
+                       by the three whole-IP runs of 2,126 to 2,310 s of one thread
+=====================  =================================================================
+
+Not covered by any run: mismatch samples of the whole-IP run, the whole-IP
+run at the range crossings, and gate-level simulation of the routed
+decimator.

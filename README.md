@@ -70,13 +70,15 @@ the trim.
 ## 2. Results
 
 The tables below give the figures of `signoff run` on both configurations,
-as run by `.ci/run` on a clean clone of commit d758aa3 with an empty HOME on
+as run by `.ci/run` on a clean clone of commit 79f2f53 with an empty HOME on
 2026-12-25. The corners are typ (1.2 V, 27 C), slow_cold (1.08 V, -40 C,
 slow resistors and capacitors) and fast_hot (1.32 V, 125 C, fast resistors
 and capacitors), and samples are 30 fixed-seed mismatch runs at typ. Each
 figure is labelled with the netlist that made it: extracted for ts_sensor
-simulated from its layout, schematic, or transistors for the whole IP (the
-extracted sensor with every other block from its schematic).
+simulated from its layout, schematic, transistors for the whole IP (the
+extracted sensor with every other block from its schematic), model for the
+real-number model with its parameters from block runs at the same corner,
+and logic or routed for the decimator.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -97,7 +99,12 @@ extracted sensor with every other block from its schematic).
 | Integrator 1 density shift in samples | at most 0.02 | 0.0048 | | | schematic | met |
 | Density against prediction, 256 cycles from reset | at most 0.02 | 0.00008 | 0.0036 | 0.0011 | transistors | met |
 | Power at 1.2 V and 27 C | at most 200 uW | 100.1 uW | | | transistors | met |
-| Model agreement, temperature error, decimator rows | | not built | | | | pending |
+| Model density against the transistors, same window | at most 0.01 | 0 | 0 | 0 | model, transistors | met |
+| Decimated temperature error after trim at 0 and 100 C | at most 2.5 C | 0.18 C | 0.46 C | 0.32 C | model | met |
+| Failed checks of the decimator's testbench | 0 | 0 | | | logic | met |
+| Unknown decimator outputs after reset in Icarus | 0 | 0 | | | logic | met |
+| Decimator slack, slow and fast libraries, 5 % derate | at least 0 ns | 0.344 ns, 0.115 ns | | | routed | met |
+| Decimator routing violations | 0 | 0 | | | routed | met |
 
 Both stretch rows are met on the extracted netlist: the supply shift is
 0.86 C at worst against 1.0 C, and the rejection at 1 MHz 40.04 to 40.10 dB
@@ -115,22 +122,29 @@ The project's own rows are listed below, from the same run.
 | Reset sequence errors of ts_clkgen | 0 | 0 | 0 | 0 | schematic | met |
 | Non-overlap gap | at least 5 ns | 11.1 ns | 16.5 ns | 8.4 ns | schematic | met |
 | Integrator 1 density shift at the corners | at most 0.02 | 4e-6 | 5e-6 | 2.2e-5 | schematic | met |
-| OTA1 input common mode | 0.25 to 0.35 V | 0.307 V | 0.303 V | 0.315 V | transistors | met |
+| OTA1 input common mode | 0.25 to 0.35 V | 0.307 V | 0.304 V | 0.315 V | transistors | met |
 | OTA2 input common mode | 0.25 to 0.35 V | 0.312 V | 0.307 V | 0.319 V | transistors | met |
-| Density corrected by integrator 1's final state | at most 0.005 | 5e-6 | 0.00017 | 1.8e-5 | transistors | met |
+| Density corrected by integrator 1's final state | at most 0.005 | 5e-6 | 0.00017 | 3.3e-5 | transistors | met |
 | Common-mode levels at the end of reset | at most 20 mV | 5.1 mV | 2.7 mV | 16.4 mV | transistors | met |
 | Least saturation margin of ts_sensor | at least 0.1 V | | 0.135 V | | extracted | met |
 | VSENS after a ramp against the operating point | at most 1 mV | 7e-5 mV | 6e-5 mV | 2e-5 mV | extracted sensor, schematic bias | met |
 | Sensor output noise, 1 Hz to 1.95 kHz (estimate from .noise) | at most 100 mK | 16.4 mK | 15.0 mK | 17.3 mK | extracted | met |
-| Accepted time points a cycle, whole-IP run | at most 250 | 648 | 657 | 586 | transistors | missed |
+| Accepted time points a cycle, whole-IP run | at most 250 | 1027 | 1032 | 930 | transistors | missed |
 
-The whole-IP run took 1493, 1487 and 1348 s of one ngspice thread at typ,
+The whole-IP run took 2310, 2308 and 2126 s of one ngspice thread at typ,
 slow_cold and fast_hot (printed by the bitstream bench, not gated), while
 the other benches of the run shared the eight cores, and the whole CI run
-took 31.9 minutes, against the 480 s a corner and the 30 minutes that the
+took 45.3 minutes, against the 480 s a corner and the 30 minutes that the
 architecture aims at. Time points must be forced through every switching
 burst to keep ngspice from stopping (Design Failures of the Temperature
-Sensor, Section 2.2), which sets the count. At typ the run gives VSENS =
+Sensor, Section 2.2), and the co-simulated decimator adds about 380 a cycle
+(Section 5.5 of the same document). In the same run the decimator's first
+word equals the bit-true sinc3 of the same 256 bits at every corner, and
+the model's window holds exactly as many ones as the transistors' (131, 203
+and 50). The three planted faults of signoff/tsense.toml (a start-up
+pull-up, a slip in the width of the correction's output device, a comb
+delay register) and the layout fault of signoff/ts_sensor.toml are each
+caught. At typ the run gives VSENS =
 0.509 V, a density of 0.5117 against a prediction of 0.5116, and swings of
 0.154 V and 0.085 V a side on integrators 1 and 2. The range crossings are
 recorded in doc/crossings.md (`make crossings` on commit df85dd3, before the
