@@ -69,10 +69,10 @@ def deck(header, netlist, vdd, rst, stop, data, windows, decimator=False):
     if decimator:
         # One threshold for both levels: a band between them gives X, and
         # 0 to X to 1 is two rising edges in Verilog
-        cosim = f"""* Decimator in Icarus, on the synchronised reset of the modulator
+        cosim = f"""* Decimator in Icarus
 .model cosim_bridge adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g})
-ABRIDGE [clki xtop.xmod.rsti bs] [dclk drst dbs] cosim_bridge
-ADEC    [dclk drst dbs] [dvalid] sinc3_vvp
+ABRIDGE [clki rstn bs] [dclk drstn dbs] cosim_bridge
+ADEC    [dclk drstn dbs] [dvalid] sinc3_vvp
 .model sinc3_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"]
 """
     return f"""* bitstream run
@@ -80,7 +80,7 @@ ADEC    [dclk drst dbs] [dvalid] sinc3_vvp
 .include {netlist}
 {includes}
 
-XTOP  VDDI VSS CLKI RSTI VREFXI VREFPI VREFNI BS ts_top
+XTOP  VDDI VSS CLKI RSTI VREFXI VREFPI VREFNI BS RSTN ts_top
 VDD   VDDA 0 {vdd}
 RVDD  VDDA VDDI 1
 VSS   VSS 0 0
@@ -95,6 +95,7 @@ RRP   VRPS VREFPI 1k
 VRN   VRNS 0 {VREFN}
 RRN   VRNS VREFNI 1k
 CBS   BS 0 50f
+CRSTN RSTN 0 50f
 
 {cosim}
 * Forced time points
@@ -103,7 +104,7 @@ CBS   BS 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clki) v(bs) v(xtop.xmod.rsti) v(xtop.xmod.o1p) v(xtop.xmod.o1n) v(xtop.xmod.o2p) v(xtop.xmod.o2n) i(vdd)
+save v(clki) v(bs) v(rstn) v(xtop.xmod.rsti) v(xtop.xmod.o1p) v(xtop.xmod.o1n) v(xtop.xmod.o2p) v(xtop.xmod.o2n) i(vdd)
 + v(xtop.xmod.g1p) v(xtop.xmod.g1n) v(xtop.xmod.g2p) v(xtop.xmod.g2n)
 + v(xtop.xmod.p1) v(xtop.xmod.p1d) v(xtop.xmod.p2) v(xtop.xmod.p2d)
 tran 2n {stop:.9g} 0 50n
@@ -111,6 +112,7 @@ rusage all
 let clk = v(clki)
 let bs = v(bs)
 let rsti = v(xtop.xmod.rsti)
+let rstn = v(rstn)
 let o1p = v(xtop.xmod.o1p)
 let o1n = v(xtop.xmod.o1n)
 let o2p = v(xtop.xmod.o2p)
@@ -122,7 +124,7 @@ let p1 = v(xtop.xmod.p1)
 let p1d = v(xtop.xmod.p1d)
 let p2 = v(xtop.xmod.p2)
 let p2d = v(xtop.xmod.p2d)
-wrdata {data} clk bs rsti o1p o1n o2p o2n idd g1cm g2cm p1 p1d p2 p2d
+wrdata {data} clk bs rsti rstn o1p o1n o2p o2n idd g1cm g2cm p1 p1d p2 p2d
 .endc
 .end
 """

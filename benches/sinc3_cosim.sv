@@ -6,7 +6,7 @@
 
 module sinc3_cosim (
     input  logic clk,
-    input  logic rst,
+    input  logic rst_n,
     input  logic bs,
     output logic dvalid
 );
@@ -15,10 +15,9 @@ module sinc3_cosim (
     integer      log_file;
     integer      samples;
 
-    // RST of the modulator after its synchroniser, active high
     ts_sinc3 decimator (
         .clk    (clk),
-        .rst_n  (!rst),
+        .rst_n  (rst_n),
         .bs     (bs),
         .dout   (dout),
         .dvalid (dvalid)
@@ -26,8 +25,8 @@ module sinc3_cosim (
 
     initial log_file = $fopen("sinc3_cosim.txt", "w");
 
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
             samples <= 0;
         else
             samples <= samples + 1;
@@ -35,7 +34,7 @@ module sinc3_cosim (
 
     // Logged half a cycle after each sample, once dout has settled
     always @(negedge clk) begin
-        if (!rst && samples > 0) begin
+        if (rst_n && samples > 0) begin
             $fwrite(log_file, "%0d %0d %0d %0d\n", samples, bs, dout, dvalid);
             $fflush(log_file);
         end

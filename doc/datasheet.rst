@@ -41,18 +41,19 @@ VREFX     input      reference that VSENS is sampled against, 0.50 V
 VREFP     input      upper DAC reference, 0.85 V
 VREFN     input      lower DAC reference, 0.25 V
 BS        output     bitstream, valid from 150 ns after CLK falls until the next fall
+RSTN      output     synchronised reset, active low, for the decimator's rst_n
 ========  =========  ==============================================================
 
-The decimator ts_sinc3 has the ports below. Its rst_n is the inverse of the
-modulator's synchronised reset, so that its first bit is the forced bit of
-the modulator's first cycle.
+The decimator ts_sinc3 has the ports below. Its rst_n is driven by RSTN,
+which rises just after the CLK edge that starts the modulator's first
+cycle, so that the decimator's first bit is the forced bit of that cycle.
 
 ========  =========  ==============================================================
 Port      Direction  Function
 ========  =========  ==============================================================
-clk       input      CLK of the modulator; bs is taken on the rising edge
-rst_n     input      active low, asynchronous; the release is retimed to the falling edge
-bs        input      BS of the modulator
+clk       input      CLK of the IP; bs is taken on the rising edge
+rst_n     input      RSTN of the IP; asynchronous, the release retimed to the falling edge
+bs        input      BS of the IP
 dout      output     25-bit word, full scale 2^24; dout / 2^24 is the bit density
 dvalid    output     one-cycle strobe with each new word, from the third word after reset
 ========  =========  ==============================================================

@@ -385,3 +385,14 @@ then solves the operating point with its event-driven algorithm and takes
 the transient steps under its event breakpoint rules. No setting that
 restores the plain step control was found. The co-simulation is kept, and
 the cost is listed with tsense:spec:bitstream_points and ci_time.
+
+5.6 No reset port for the decimator
+-----------------------------------
+
+ts_top had no output for the synchronised reset, so the first co-simulation
+took the decimator's reset from the modulator's internal RSTI. Driven from
+RST instead, the decimator's release depends on where in the cycle RST
+falls, and its first bit can be a reset bit in place of the forced bit of
+the modulator's first cycle. ts_top now has the output RSTN, RSTI through
+one inverter, which the whole-IP run loads with 50 fF and feeds to the
+co-simulated decimator.

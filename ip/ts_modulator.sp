@@ -15,7 +15,7 @@
 .param ws1 = 24.44u  wd1 = 19.95u  wi1 = 44.7u
 .param ws2 = 18.25u  wd2 = 11.5u   wi2 = 25.8u
 
-.subckt ts_modulator VDD VSS VIN VREFX VREFP VREFN CLK RST BS
+.subckt ts_modulator VDD VSS VIN VREFX VREFP VREFN CLK RST BS RSTN
 
 * ----------------------------------------------------------------------------
 * Bias, levels and clocks
@@ -50,6 +50,14 @@ XBS1  BSB D  VDD VDD sg13_lv_pmos w=1u l=0.13u         $ output buffer
 XBS2  BSB D  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XBS3  BS  BSB VDD VDD sg13_lv_pmos w=4u l=0.13u        $ drives the decimator and pad wiring
 XBS4  BS  BSB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Reset of the decimator
+* ----------------------------------------------------------------------------
+* The synchronised reset, so that the decimator's first bit is the forced
+* bit of the first cycle
+XRN1  RSTN RSTI VDD VDD sg13_lv_pmos w=2u l=0.13u
+XRN2  RSTN RSTI VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated

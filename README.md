@@ -60,9 +60,10 @@ The top cell ts_top has the ports below.
 | VREFX | input | reference that VSENS is sampled against (0.50 V) |
 | VREFP, VREFN | input | DAC references (0.85 V and 0.25 V) |
 | BS | output | bitstream, valid from 150 ns after CLK falls |
+| RSTN | output | synchronised reset, active low, for the decimator's rst_n; rises just after the CLK edge that starts the first cycle |
 
 The decimator ts_sinc3 has the ports clk, rst_n (asynchronous, active low,
-driven by the modulator's synchronised reset), bs, dout[24:0] (full scale
+driven by RSTN), bs, dout[24:0] (full scale
 2^24) and dvalid, a one-cycle strobe with each new word from the third word
 after reset on. The datasheet (doc/datasheet.rst) gives the word's use and
 the trim.
