@@ -45,8 +45,9 @@ RSTN      output     synchronised reset, active low, for the decimator's rst_n
 ========  =========  ==============================================================
 
 The decimator ts_sinc3 has the ports below. Its rst_n is driven by RSTN,
-which rises just after the CLK edge that starts the modulator's first
-cycle, so that the decimator's first bit is the forced bit of that cycle.
+which rises 0.52 to 1.26 ns after the CLK edge that starts the modulator's
+first cycle (fast_hot to slow_cold), so that the decimator's first bit is
+the forced bit of that cycle.
 
 ========  =========  ==============================================================
 Port      Direction  Function
@@ -85,7 +86,7 @@ The table gives the specification's rows at the three corners, typ (tt,
 -40 to 125 C at each corner. Every figure is labelled with its source: the
 model, the schematic, the extracted sensor, or transistors for the whole
 circuit with the extracted sensor. The figures come from the CI run of
-commit 79f2f53 (``.ci/run`` on a clean clone with an empty HOME,
+commit 78935bd (``.ci/run`` on a clean clone with an empty HOME,
 2026-12-25).
 
 ======================================  ==========  ========  =========  ========  ==================
@@ -139,7 +140,7 @@ Routing violations                          max 0     0         routed
 ==========================================  ========  ========  ======
 
 The decimator has 1,787 cells without fill (187 flip-flops) on 23,239 um2 of
-cell area, routed with the stock flow in 135 s. Setup has hundreds of
+cell area, routed with the stock flow in 134 s. Setup has hundreds of
 nanoseconds to spare at 1 MHz, and both slacks are set by hold. In the
 whole-IP run the co-simulated decimator's first word equals the bit-true
 sinc3 of the same 256 bits at every corner, and the model's window holds
@@ -227,7 +228,7 @@ gate on VDD (start-up current), a decimal slip in the width of the
 correction's output device (the model's temperature error), a channel-track
 pitch under the Metal4 space rule (DRC), and a comb delay register loaded
 from the wrong stage (the decimator's bench). Each was caught in the CI run
-of commit 79f2f53.
+of commit 78935bd.
 
 The items below are open and listed in signoff/pending.
 
@@ -238,8 +239,8 @@ bitstream_points       930 to 1,032 accepted time points a cycle in the whole-IP
                        against 250, out of reach after three recorded attempts. Points
                        are forced through every switching burst, and the co-simulated
                        decimator adds about 380 a cycle.
-ci_time                the CI run took 45.3 minutes against the 30 that it aims at, set
-                       by the three whole-IP runs of 2,126 to 2,310 s of one thread
+ci_time                the CI run took 47.1 minutes against the 30 that it aims at, set
+                       by the three whole-IP runs of 2,168 to 2,410 s of one thread
 =====================  =================================================================
 
 Not covered by any run: mismatch samples of the whole-IP run, the whole-IP

@@ -350,7 +350,9 @@ runs show it 0.43 ns after CLK at fast_hot and 1.07 ns at slow_cold, which
 is a removal race on the same edge that takes the first bit. The release is
 now retimed by one register on the falling edge of CLK, so every other
 register leaves reset 500 ns before the rising edge that takes the first
-bit, and the constraint file gives rst_n 0.4 to 5 ns after CLK.
+bit, and the constraint file gives rst_n 0.4 to 5 ns after CLK. RSTN, which
+now drives rst_n (Section 5.6), rises 0.52 to 1.26 ns after CLK (CI run of
+78935bd).
 
 5.3 Clock edges doubled in the co-simulation
 --------------------------------------------

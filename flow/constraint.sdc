@@ -26,10 +26,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 150.0 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min 0.0   [get_ports bs]
 
-# rst_n is RSTN of the IP, asserted asynchronously. The modulator's
-# synchroniser releases RSTI 0.43 to 1.07 ns after CLK rises in the whole-IP
-# runs, RSTN follows through one inverter, and the decimator retimes the
-# release to the falling edge.
+# rst_n is RSTN of the IP, asserted asynchronously. It rises 0.52 to 1.26 ns
+# after CLK in the whole-IP runs, and the decimator retimes the release to
+# the falling edge.
 set_input_delay -clock clk -max 5.0   [get_ports rst_n]
 set_input_delay -clock clk -min 0.4   [get_ports rst_n]
 

@@ -60,7 +60,7 @@ The top cell ts_top has the ports below.
 | VREFX | input | reference that VSENS is sampled against (0.50 V) |
 | VREFP, VREFN | input | DAC references (0.85 V and 0.25 V) |
 | BS | output | bitstream, valid from 150 ns after CLK falls |
-| RSTN | output | synchronised reset, active low, for the decimator's rst_n; rises just after the CLK edge that starts the first cycle |
+| RSTN | output | synchronised reset, active low, for the decimator's rst_n; rises 0.5 to 1.3 ns after the CLK edge that starts the first cycle |
 
 The decimator ts_sinc3 has the ports clk, rst_n (asynchronous, active low,
 driven by RSTN), bs, dout[24:0] (full scale
@@ -71,7 +71,7 @@ the trim.
 ## 2. Results
 
 The tables below give the figures of `signoff run` on both configurations,
-as run by `.ci/run` on a clean clone of commit 79f2f53 with an empty HOME on
+as run by `.ci/run` on a clean clone of commit 78935bd with an empty HOME on
 2026-12-25. The corners are typ (1.2 V, 27 C), slow_cold (1.08 V, -40 C,
 slow resistors and capacitors) and fast_hot (1.32 V, 125 C, fast resistors
 and capacitors), and samples are 30 fixed-seed mismatch runs at typ. Each
@@ -125,17 +125,17 @@ The project's own rows are listed below, from the same run.
 | Integrator 1 density shift at the corners | at most 0.02 | 4e-6 | 5e-6 | 2.2e-5 | schematic | met |
 | OTA1 input common mode | 0.25 to 0.35 V | 0.307 V | 0.304 V | 0.315 V | transistors | met |
 | OTA2 input common mode | 0.25 to 0.35 V | 0.312 V | 0.307 V | 0.319 V | transistors | met |
-| Density corrected by integrator 1's final state | at most 0.005 | 5e-6 | 0.00017 | 3.3e-5 | transistors | met |
-| Common-mode levels at the end of reset | at most 20 mV | 5.1 mV | 2.7 mV | 16.4 mV | transistors | met |
+| Density corrected by integrator 1's final state | at most 0.005 | 5e-6 | 0.00017 | 3.2e-5 | transistors | met |
+| Common-mode levels at the end of reset | at most 20 mV | 5.1 mV | 2.7 mV | 16.5 mV | transistors | met |
 | Least saturation margin of ts_sensor | at least 0.1 V | | 0.135 V | | extracted | met |
 | VSENS after a ramp against the operating point | at most 1 mV | 7e-5 mV | 6e-5 mV | 2e-5 mV | extracted sensor, schematic bias | met |
 | Sensor output noise, 1 Hz to 1.95 kHz (estimate from .noise) | at most 100 mK | 16.4 mK | 15.0 mK | 17.3 mK | extracted | met |
 | Accepted time points a cycle, whole-IP run | at most 250 | 1027 | 1032 | 930 | transistors | missed |
 
-The whole-IP run took 2310, 2308 and 2126 s of one ngspice thread at typ,
+The whole-IP run took 2410, 2409 and 2168 s of one ngspice thread at typ,
 slow_cold and fast_hot (printed by the bitstream bench, not gated), while
 the other benches of the run shared the eight cores, and the whole CI run
-took 45.3 minutes, against the 480 s a corner and the 30 minutes that the
+took 47.1 minutes, against the 480 s a corner and the 30 minutes that the
 architecture aims at. Time points must be forced through every switching
 burst to keep ngspice from stopping (Design Failures of the Temperature
 Sensor, Section 2.2), and the co-simulated decimator adds about 380 a cycle
