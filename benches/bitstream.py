@@ -12,7 +12,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,7 +24,7 @@ from measure.levels import reset_levels
 from measure.sinc3 import first_word
 from measure.waveform import crossings
 from model import parameters, simulate as model
-from transient import forced_source, run, simulate
+from transient import FIRST_EDGE, PERIOD, VREFN, VREFP, VREFX, forced_source, run, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
@@ -33,10 +32,7 @@ COSIM_SOURCES = ["benches/sinc3_cosim.sv", "rtl/ts_sinc3.sv"]
 COSIM_VVP = "sinc3_cosim.vvp"
 COSIM_LOG = "sinc3_cosim.txt"
 
-PERIOD     = 1e-6
-FIRST_EDGE = 0.5e-6
 CYCLES     = 256
-VREFP, VREFN, VREFX = 0.85, 0.25, 0.50
 CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
 
 # The bias cell's string puts VCMO halfway between the references and VCMI
@@ -146,11 +142,8 @@ echo "vsens_dc = $&vsens"
 
 
 def compile_decimator(folder):
-    sources = [str(ROOT / source) for source in COSIM_SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-o", COSIM_VVP] + sources,
-                            cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed on the decimator: {result.stderr.strip()}")
+    model.tool(["iverilog", "-g2012", "-o", COSIM_VVP, *(str(ROOT / source) for source in COSIM_SOURCES)],
+               folder, "iverilog")
 
 
 def time_points(log, name):
@@ -168,10 +161,7 @@ def time_points(log, name):
 # ----------------------------------------------------------------------------
 
 def capacitors():
-    text = (ROOT / "ip/ts_modulator.sp").read_text()
-    size = {name: float(value) * 1e-6 for name, value in re.findall(r"\b(ws1|wd1|wi1)\s*=\s*([\d.]+)u", text)}
-    if len(size) != 3:
-        raise MeasureError("ip/ts_modulator.sp: ws1, wd1 and wi1 not all found")
+    size = parameters.sides((ROOT / "ip/ts_modulator.sp").read_text())
 
     def cmim(side):
         microns = side * 1e6

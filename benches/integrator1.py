@@ -14,17 +14,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.data import read_table, report
 from measure.offset import COLUMNS, measure
-from transient import forced_source, run, simulate
+from transient import FIRST_EDGE, PERIOD, VREFN, VREFP, VREFX, forced_source, run, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_modulator.sp", "ip/ts_integrator.sp"]
 
-PERIOD     = 1e-6
-FIRST_EDGE = 0.5e-6
 RELEASE    = FIRST_EDGE + 1.7e-6
 STOP       = 20e-6
 CYCLES     = 16
-VREFP, VREFN, VREFX = 0.85, 0.25, 0.50
 A1         = 0.2
 
 # Forced points from just before each CLK edge through the phase edges that

@@ -17,6 +17,11 @@ from measure.data import MeasureError
 
 FORCED_STEP = 0.5e-9
 
+# Clock and reference levels that every transient bench drives
+PERIOD     = 1e-6
+FIRST_EDGE = 0.5e-6
+VREFP, VREFN, VREFX = 0.85, 0.25, 0.50
+
 
 def forced_source(windows, stop):
     merged = []

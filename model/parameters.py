@@ -17,12 +17,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.data import MeasureError, read_table
-from transient import simulate
+from transient import VREFN, VREFP, VREFX, simulate
 
 # ----------------------------------------------------------------------------
 # Levels of the modulator's benches
 # ----------------------------------------------------------------------------
-VREFP, VREFN, VREFX = 0.85, 0.25, 0.50
 FCLK                = 1.0e6
 
 # The corners carry no mismatch, so the comparator has no offset there
