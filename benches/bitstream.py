@@ -6,8 +6,9 @@
 # cells that signoff writes. A first short run finds a cycle in which D is
 # high; the measured run then asserts RST while D = 1, so the forced D = 0 of
 # the first cycle after release is exercised from the wrong state. The
-# decimator runs beside the circuit in Icarus, and the model then runs the
-# same window from its own block runs at the corner.
+# decimator then runs in Icarus on the edges of CLK, RSTN and BS measured in
+# the run, and the model runs the same window from its own block runs at the
+# corner.
 
 import os
 import re
@@ -18,19 +19,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import interface
 from measure.data import MeasureError, read_table, report
 from measure.density import COLUMNS, measure, window_bits
 from measure.levels import reset_levels
-from measure.sinc3 import first_word
-from measure.waveform import crossings
+from measure.sinc3 import first_word, played, write_events
+from measure.waveform import crossings, transient_time
 from model import parameters, simulate as model
-from transient import FIRST_EDGE, PERIOD, VREFN, VREFP, VREFX, forced_source, run, simulate
+from transient import FIRST_EDGE, PERIOD, VREFN, VREFP, VREFX, forced_source, run, rusage, simulate
 
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp", "ip/ts_top.sp"]
-COSIM_SOURCES = ["benches/sinc3_cosim.sv", "rtl/ts_sinc3.sv"]
-COSIM_VVP = "sinc3_cosim.vvp"
-COSIM_LOG = "sinc3_cosim.txt"
+PLAYBACK_SOURCES = [ROOT / "benches/sinc3_playback.sv", ROOT / "rtl/ts_sinc3.sv"]
+PLAYBACK_EVENTS  = "sinc3_events.txt"
+PLAYBACK_LOG     = "sinc3_playback.txt"
 
 CYCLES     = 256
 CMIM_AREA, CMIM_EDGE = 1.5e-15, 40e-18
@@ -58,19 +60,9 @@ PHASES        = ("p1", "p1d", "p2", "p2d")
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, vdd, rst, stop, data, windows, decimator=False):
+def deck(header, netlist, vdd, rst, stop, data, windows):
     includes = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     reset = " ".join(f"{time:.9g} {level:.4g}" for time, level in rst)
-    cosim = ""
-    if decimator:
-        # One threshold for both levels: a band between them gives X, and
-        # 0 to X to 1 is two rising edges in Verilog
-        cosim = f"""* Decimator in Icarus
-.model cosim_bridge adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g})
-ABRIDGE [clki rstn bs] [dclk drstn dbs] cosim_bridge
-ADEC    [dclk drstn dbs] [dvalid] sinc3_vvp
-.model sinc3_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"]
-"""
     return f"""* bitstream run
 .include {header}
 .include {netlist}
@@ -93,7 +85,6 @@ RRN   VRNS VREFNI 1k
 CBS   BS 0 50f
 CRSTN RSTN 0 50f
 
-{cosim}
 * Forced time points
 {forced_source(windows, stop)}
 
@@ -141,19 +132,18 @@ echo "vsens_dc = $&vsens"
 """
 
 
-def compile_decimator(folder):
-    model.tool(["iverilog", "-g2012", "-o", COSIM_VVP, *(str(ROOT / source) for source in COSIM_SOURCES)],
-               folder, "iverilog")
+# ----------------------------------------------------------------------------
+# Decimator on the run's own edges
+# ----------------------------------------------------------------------------
 
-
-def time_points(log, name):
-    counts = {}
-    for label in ("Accepted", "Rejected"):
-        found = re.search(rf"^{label} timepoints\s*=\s*(\d+)\s*$", log, re.M)
-        if not found:
-            raise MeasureError(f"{name} run printed no count of {label.lower()} time points")
-        counts[label.lower()] = int(found[1])
-    return counts
+def decimator(folder, time, clk, rstn, bs, vdd, bits):
+    # CLK, RSTN and BS change at their crossings of VDD / 2, so the decimator
+    # sees the run's own timing, both resets included
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = interface.playback(time, clk, rstn, bs, vdd / 2)
+    events = write_events(folder / PLAYBACK_EVENTS, rows)
+    played(model.run(folder, "sinc3_playback", PLAYBACK_SOURCES, []), events)
+    return first_word(folder / PLAYBACK_LOG, bits)
 
 
 # ----------------------------------------------------------------------------
@@ -248,14 +238,14 @@ def main():
     reset = power_on + [(assert_at, 0), (assert_at + 2e-9, vdd), (release_at, vdd), (release_at + 2e-9, 0)]
     stop = edge(high + 4 + CYCLES) + 0.1e-6
     windows = edge_windows(stop, offsets, BURST_WINDOW, [power_on[-1][0], assert_at, release_at])
-    compile_decimator(folder)
-    log = simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat", windows,
-                                             decimator=True))
+    log = simulate(folder, "bitstream", deck(header, netlist, vdd, reset, stop, "bitstream.dat", windows))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
-    points = time_points(log, "bitstream")
+    counts = rusage(log, "bitstream")
 
     # Levels at the end of both resets, the power-on one included
-    table = read_table(folder / "bitstream.dat", COLUMNS + ("g1cm", "g2cm"))
+    table = read_table(folder / "bitstream.dat", COLUMNS + ("g1cm", "g2cm", "rstn"))
+    time = transient_time(table)
+    clk, rstn, bs = (table.column(name) for name in ("clk", "rstn", "bs"))
     levels = reset_levels(table, vdd, VCMO, VCMI)
     if levels["resets"] != 2:
         raise MeasureError(f"bitstream.dat: {levels['resets']:g} resets end in the run, 2 expected")
@@ -271,9 +261,12 @@ def main():
     figures = measure(table, vdd, VREFP, VREFN, VREFX, vsens_dc, cs, cdac, ci, CYCLES)
     figures.update(levels)
 
-    # First word of the co-simulated decimator against the same bits
-    bits = window_bits(table, vdd, CYCLES)[1].astype(int)
-    figures.update(first_word(folder / COSIM_LOG, bits))
+    # RSTN against CLK over both releases, BS against CLK over the window
+    edges, bits = window_bits(table, vdd, CYCLES)
+    figures.update(interface.measure(time, clk, rstn, bs, vdd / 2, edges[0], edges[-1]))
+
+    # Decimator over the whole run against the window's bits taken bit-true
+    figures.update(decimator(folder / "decimator", time, clk, rstn, bs, vdd, bits.astype(int)))
 
     # Model over the same window, from its own block runs at this corner
     values, sweep = parameters.corner(folder / "model", header, netlist, vdd)
@@ -282,11 +275,12 @@ def main():
     figures["model_density"] = float(np.mean(model_bits))
     figures["model_error"] = abs(figures["model_density"] - figures["density"])
     figures.update({
-        "vsens_dc_v":         vsens_dc,
-        "reset_cycle":        high,
-        "points_per_cycle":   points["accepted"] * PERIOD / stop,
-        "rejected_per_cycle": points["rejected"] * PERIOD / stop,
-        "cpu_s":              cpu,
+        "vsens_dc_v":           vsens_dc,
+        "reset_cycle":          high,
+        "points_per_cycle":     counts["accepted"] * PERIOD / stop,
+        "rejected_per_cycle":   counts["rejected"] * PERIOD / stop,
+        "iterations_per_cycle": counts["iterations"] * PERIOD / stop,
+        "cpu_s":                cpu,
     })
 
     # OTA input common mode over the last 16 cycles: the Cdac plates set it

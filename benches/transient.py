@@ -22,6 +22,20 @@ PERIOD     = 1e-6
 FIRST_EDGE = 0.5e-6
 VREFP, VREFN, VREFX = 0.85, 0.25, 0.50
 
+OPERATING_POINT_FAILURES = (
+    (r"singular matrix",      "ngspice reported a singular matrix"),
+    (r"transient op started", "ngspice fell back to a transient operating point"),
+)
+RUSAGE = (
+    ("iterations", "Transient iterations"),
+    ("accepted",   "Accepted timepoints"),
+    ("rejected",   "Rejected timepoints"),
+)
+
+
+# ----------------------------------------------------------------------------
+# Forced time points
+# ----------------------------------------------------------------------------
 
 def forced_source(windows, stop):
     merged = []
@@ -38,14 +52,46 @@ def forced_source(windows, stop):
     return f"VSTEP STEP 0 pwl(0 0 {levels})\nRSTEP STEP 0 1k"
 
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def operating_point_failure(log):
+    # ngspice reports a failed operating point only as warnings and notes,
+    # then carries on from a transient one, which can leave a latch
+    # metastable
+    for pattern, reason in OPERATING_POINT_FAILURES:
+        if re.search(pattern, log, re.I):
+            return reason
+    return None
+
+
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", result.stdout + result.stderr):
-        raise MeasureError(f"ngspice failed on {path} (see {name}.log)")
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", output):
+        raise MeasureError(f"ngspice failed on {path} (see {log})")
+    failure = operating_point_failure(output)
+    if failure:
+        raise MeasureError(f"{log}: {failure}")
     return result.stdout
+
+
+def rusage(log, name):
+    # Counts that `rusage all` prints after the analysis, each exactly once
+    counts = {}
+    for key, label in RUSAGE:
+        found = re.findall(rf"^{label}\s*=\s*(\S*)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"{name} run printed {len(found)} lines of '{label}', exactly one needed")
+        if not found[0].isdigit():
+            raise MeasureError(f"{name} run printed '{label} = {found[0]}', not a count")
+        counts[key] = int(found[0])
+    return counts
 
 
 def run(main, name):

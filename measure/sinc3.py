@@ -1,12 +1,16 @@
 # ============================================================================
-# sinc3.py   Bit-true sinc3 words and the decimator's co-simulation log
+# sinc3.py   Bit-true sinc3 words and the decimator's playback
 # ============================================================================
+
+import math
+import re
 
 import numpy as np
 
 from measure.data import MeasureError
 
 RATIO = 256
+EVENT_STEP = 1e-15          # s, time unit of the playback harness
 KERNEL = np.convolve(np.convolve(np.ones(RATIO, dtype=np.int64), np.ones(RATIO, dtype=np.int64)),
                      np.ones(RATIO, dtype=np.int64))
 
@@ -66,3 +70,43 @@ def first_word(path, bits):
         "sinc3_bit_mismatches": int(np.sum(rows[:RATIO, 1] != np.asarray(bits[:RATIO]))),
         "sinc3_dvalid_early":  int(np.sum(rows[:RATIO, 3])),
     }
+
+
+# ----------------------------------------------------------------------------
+# Playback
+# ----------------------------------------------------------------------------
+
+def write_events(path, rows):
+    # Lines of "time clk rst_n bs" with the time in whole femtoseconds; rows
+    # that round to the same time keep the later levels
+    lines = []
+    previous = None
+    for at, *levels in rows:
+        if any(level not in (0, 1) for level in levels) or len(levels) != 3:
+            raise MeasureError(f"event at {at:g} s has levels {levels}, three of 0 or 1 needed")
+        if not math.isfinite(at):
+            raise MeasureError(f"event time {at} is not a number")
+        step = round(at / EVENT_STEP)
+        if step < 0 or (previous is not None and step < previous):
+            raise MeasureError(f"event at {at:g} s is out of order")
+        line = f"{step} {levels[0]} {levels[1]} {levels[2]}"
+        if step == previous:
+            lines[-1] = line
+        else:
+            lines.append(line)
+        previous = step
+    if not lines:
+        raise MeasureError("no events to play back")
+    path.write_text("\n".join(lines) + "\n")
+    return len(lines)
+
+
+def played(text, events):
+    # The harness prints the count of events it applied, then done
+    counts = re.findall(r"^events = (\S+)$", text, re.M)
+    if len(counts) != 1 or not counts[0].isdigit():
+        raise MeasureError(f"playback printed {len(counts)} event counts, exactly one needed")
+    if int(counts[0]) != events:
+        raise MeasureError(f"playback applied {counts[0]} of {events} events")
+    if not re.search(r"^done$", text, re.M):
+        raise MeasureError("playback ended before its last event")
