@@ -48,10 +48,10 @@ XTPF S  G  QN  VDD sg13_lv_pmos w=0.3u l=0.13u       $ minimum switch
 CWS  S  VSS 1f                                       $ estimated wire
 .ends clkgen_latch
 
-* RC delay on the kit's rppd and cap_cmim, about 5 ns at the typical corner
-.subckt clkgen_delay A Y VSS
-XR  A Y VSS rppd w=0.5u l=24u b=3                    $ about 51 kOhm
-XC  Y VSS cap_cmim w=8.2u l=8.2u                     $ about 100 fF
+* RC delay on the kit's rppd and cap_cmim
+.subckt clkgen_delay A Y VSS l=40u b=3 wc=8.2u
+XR  A Y VSS rppd w=0.5u l={l} b={b}
+XC  Y VSS cap_cmim w={wc} l={wc}
 CP  Y VSS 5f                                         $ estimated bottom-plate parasitic
 .ends clkgen_delay
 
@@ -88,26 +88,30 @@ CWRL  RSTL  VSS   5f                                         $ wire to the compa
 * ----------------------------------------------------------------------------
 * Non-overlapping phases
 * ----------------------------------------------------------------------------
-* Each phase waits for the delayed copy of the other to fall, and each delayed
-* copy lags its phase by one RC delay.
+* Each phase waits for the delayed copy of the other to fall, one long RC
+* delay, and each copy lags its own phase by a short one. Only the falling
+* edges need the lag, and a short lag keeps the edges of a phase and its copy
+* in one switching burst of the simulator, which sets much of the run time
+* of the whole-IP transient. In the whole-IP run each phase is below 6% of
+* the supply when its copy leaves 90%, at every corner.
 XP1   CLKB  FB2   P1    VDD VSS clkgen_nor2 wn=1u wp=2.5u    $ drives 80 fF
 XP1B  P1    P1B   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF and the delay
-XD1   P1B   DL1   VSS clkgen_delay
+XD1   P1B   DL1   VSS clkgen_delay l=6u b=0 wc=3.6u          $ 3 kOhm, 20 fF: lag 0.25 to 0.6 ns with the inverters
 XP1D  DL1   P1D   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF
 XP1DB P1D   P1DB  VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF
-XF1   P1D   FB1   VSS clkgen_delay
+XF1   P1D   FB1   VSS clkgen_delay                           $ 82 kOhm, 100 fF: gap of 6 ns at fast_hot
 
 XP2   CLK   FB1   P2    VDD VSS clkgen_nor2 wn=1u wp=2.5u    $ drives 80 fF
 XP2B  P2    P2B   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF and the delay
-XD2   P2B   DL2   VSS clkgen_delay
+XD2   P2B   DL2   VSS clkgen_delay l=6u b=0 wc=3.6u          $ as XD1
 XP2D  DL2   P2D   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF
 XP2DB P2D   P2DB  VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF
-XF2   P2D   FB2   VSS clkgen_delay
+XF2   P2D   FB2   VSS clkgen_delay                           $ as XF1
 
 * ----------------------------------------------------------------------------
 * Comparator clock
 * ----------------------------------------------------------------------------
-* CK rises once P1D has fallen and falls as P1 rises, ten nanoseconds after
+* CK rises once P1D has fallen and falls as P1 rises, eight nanoseconds after
 * the rising CLK edge. Precharging the comparator on that edge, in the same
 * few hundred picoseconds as the whole clock tree, stopped the simulator.
 XCK   P1    P1D   RSTL  CK    VDD VSS clkgen_nor3 wn=0.6u wp=2.4u  $ drives 20 fF of comparator and wire

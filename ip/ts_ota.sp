@@ -103,4 +103,20 @@ XSN2N  RBN   P2  OUTN VSS sg13_lv_nmos w=0.5u l=0.5u
 XSP2N  RBN   P2B OUTN VDD sg13_lv_pmos w=1u   l=0.5u
 XST2N  RTN   P2  CMC  VSS sg13_lv_nmos w=0.5u l=0.5u
 
+* ----------------------------------------------------------------------------
+* DC path of CMC
+* ----------------------------------------------------------------------------
+* The switched-capacitor loop holds CMC as charge only, so the operating
+* point has no solution for it or for the output common mode, and the
+* solver's gmin and source stepping fail on every whole-IP run. A sink of
+* 0.2 nA (2.3 nA at fast_hot, where the sink's own leakage sets it) gives
+* CMC the path to VSS that junction leakage gives it on silicon: at DC the
+* sinks turn off and the outputs rise to VDD, a state with one solution. In
+* running, the refresh capacitors, 6.5 MOhm at 1 MHz, make up the charge
+* with a common-mode shift of 1.2 mV (15 mV at fast_hot). CMC is common to
+* both sides, so the sink does not reach the differential path.
+XMLB   VBL   VBP VDD VDD sg13_lv_pmos w=0.3u  l=40u          $ 1.4 nA from the pMOS replica at typ
+XMLD   VBL   VBL VSS VSS sg13_lv_nmos w=1.2u  l=20u  ng=8    $ eight units of the sink's width
+XMLK   CMC   VBL VSS VSS sg13_lv_nmos w=0.15u l=20u          $ one unit: 0.19, 0.18, 2.3 nA at typ, slow_cold, fast_hot
+
 .ends ts_ota
