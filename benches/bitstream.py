@@ -47,6 +47,12 @@ VCMI = VREFN + (VREFP - VREFN) / 12
 # it must be after power-up, so that the feedback settles in reset.
 POWER_ON = 8
 
+# CLK starts high and falls inside the power-on reset, so the operating
+# point is solved in P1, where the sampler's and the DAC's plates are all
+# driven. Started in P2, the shorted left plates of the samplers float, and
+# the operating point logged a singular matrix at some corners.
+CLOCK_START = 0.2e-6
+
 # The search run forces points over every corner's spread of the phase
 # edges, the measured run only through the edges that the search run found
 # at this corner: the clock edges, the reset edges, and the phase edges that
@@ -72,7 +78,8 @@ XTOP  VDDI VSS CLKI RSTI VREFXI VREFPI VREFNI BS RSTN ts_top
 VDD   VDDA 0 {vdd}
 RVDD  VDDA VDDI 1
 VSS   VSS 0 0
-VCLK  CLKS 0 pulse(0 {vdd} {FIRST_EDGE - 1e-9:.9g} 2n 2n {PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})
+VCLK  CLKS CLK0 pulse(0 {vdd} {FIRST_EDGE - 1e-9:.9g} 2n 2n {PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})
+VCLK0 CLK0 0 pwl(0 {vdd} {CLOCK_START:.9g} {vdd} {CLOCK_START + 2e-9:.9g} 0)
 RCLK  CLKS CLKI 1k
 VRST  RSTS 0 pwl({reset})
 RRST  RSTS RSTI 1k

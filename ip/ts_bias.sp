@@ -37,7 +37,7 @@ XM6    IB2  PG  VDD VDD sg13_lv_pmos w=10u  l=2u  ng=5
 XMSP   ST   VSS VDD VDD sg13_lv_pmos w=0.3u l=30u           $ weak pull-up, about 0.4 uA
 XMSN   ST   NG  VSS VSS sg13_lv_nmos w=2u   l=2u            $ holds ST near 20 mV once the core runs
 XMSI   PG   ST  NC  VSS sg13_lv_nmos w=1u   l=1u            $ injector
-XMSL   NC   VDD NG  VSS sg13_lv_nmos w=0.15u l=80u         $ DC path beside XM1C, about 1 MOhm
+XMSL   NC   VDD NG  VSS sg13_lv_nmos w=0.15u l=80u         $ 0.07 to 0.11 uA beside XM1C: a DC path for NC at zero current
 
 * ----------------------------------------------------------------------------
 * Common-mode levels

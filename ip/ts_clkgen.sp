@@ -96,10 +96,10 @@ CWRL  RSTL  VSS   5f                                         $ wire to the compa
 * the supply when its copy leaves 90%, at every corner.
 XP1   CLKB  FB2   P1    VDD VSS clkgen_nor2 wn=1u wp=2.5u    $ drives 80 fF
 XP1B  P1    P1B   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF and the delay
-XD1   P1B   DL1   VSS clkgen_delay l=6u b=0 wc=3.6u          $ 3 kOhm, 20 fF: lag 0.25 to 0.6 ns with the inverters
+XD1   P1B   DL1   VSS clkgen_delay l=6u b=0 wc=3.6u          $ 3 kOhm, 20 fF: lag 0.5 to 1.1 ns with the inverters
 XP1D  DL1   P1D   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF
 XP1DB P1D   P1DB  VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF
-XF1   P1D   FB1   VSS clkgen_delay                           $ 82 kOhm, 100 fF: gap of 6 ns at fast_hot
+XF1   P1D   FB1   VSS clkgen_delay                           $ 82 kOhm, 100 fF: gap of 7.1 ns at fast_hot
 
 XP2   CLK   FB1   P2    VDD VSS clkgen_nor2 wn=1u wp=2.5u    $ drives 80 fF
 XP2B  P2    P2B   VDD VSS clkgen_inv wn=1u wp=2.5u           $ drives 80 fF and the delay
@@ -111,9 +111,10 @@ XF2   P2D   FB2   VSS clkgen_delay                           $ as XF1
 * ----------------------------------------------------------------------------
 * Comparator clock
 * ----------------------------------------------------------------------------
-* CK rises once P1D has fallen and falls as P1 rises, eight nanoseconds after
-* the rising CLK edge. Precharging the comparator on that edge, in the same
-* few hundred picoseconds as the whole clock tree, stopped the simulator.
+* CK rises once P1D has fallen and falls as P1 rises, about nine nanoseconds
+* after the rising CLK edge at typ. Precharging the comparator on that edge,
+* in the same few hundred picoseconds as the whole clock tree, stopped the
+* simulator.
 XCK   P1    P1D   RSTL  CK    VDD VSS clkgen_nor3 wn=0.6u wp=2.4u  $ drives 20 fF of comparator and wire
 
 * ----------------------------------------------------------------------------

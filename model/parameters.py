@@ -125,6 +125,7 @@ def sides(text, source="ip/ts_modulator.sp"):
 
 def sensor_table(path, cout=0.0):
     table = read_table(path, ("vsens", "vload"))
+    table.rows = table.rows[np.argsort(table.scale, kind="stable")]
     temperature = table.scale
     expected = np.arange(T_LOW, T_HIGH + T_STEP / 2, T_STEP)
     if len(temperature) != len(expected) or np.max(np.abs(temperature - expected)) > 1e-6:
@@ -153,7 +154,9 @@ def output_capacitance(text, source="sensor.log"):
 # ----------------------------------------------------------------------------
 # The output resistance is the step of a small DC load, and the output
 # capacitance the admittance at F_OUT, taken at the corner's temperature
-# before the sweep.
+# before the sweep. The sweep runs downwards, because at fast_hot the
+# extracted pair's first point at -40 C needs gmin stepping, which logs a
+# singular matrix, and from 125 C every corner steps through cleanly.
 
 def sensor_deck(header, netlist):
     return f"""* sensor output and output resistance over temperature
@@ -175,7 +178,7 @@ echo "cout = $&cout"
 echo "rout_ac = $&rout_ac"
 set wr_singlescale
 set wr_vecnames
-dc temp {T_LOW:g} {T_HIGH:g} {T_STEP:g}
+dc temp {T_HIGH:g} {T_LOW:g} {-T_STEP:g}
 let vsens = v(vopen)
 let vload = v(vload)
 wrdata sensor.dat vsens vload

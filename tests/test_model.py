@@ -120,6 +120,19 @@ def test_sensor_table():
     assert sweep.cout == 15e-12
 
 
+def test_sensor_table_downward_sweep(tmp_path):
+    lines = (CASES / "model_sensor_dc.dat").read_text().splitlines()
+    path = tmp_path / "sensor.dat"
+    path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    sweep = parameters.sensor_table(path)
+    assert sweep.temperature.tolist() == TEMPERATURES.tolist()
+    assert sweep.vsens == pytest.approx(0.55 - 1.8e-3 * TEMPERATURES, abs=1e-12)
+
+
+def test_sensor_deck_sweeps_downwards():
+    assert "dc temp 125 -40 -5\n" in parameters.sensor_deck("header.spice", "cells.spice")
+
+
 @pytest.mark.parametrize("name, message", [
     ("model_sensor_dc_gap.dat", "5 C steps"),
     ("model_sensor_dc_garbled.dat", "not a finite number"),
