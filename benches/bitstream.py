@@ -47,6 +47,12 @@ VCMI = VREFN + (VREFP - VREFN) / 12
 # it must be after power-up, so that the feedback settles in reset.
 POWER_ON = 8
 
+# A looser relative tolerance for this run alone: paired 30-cycle runs at
+# every corner kept every bit and both integrators' sampled states within
+# 0.08 mV of the default's, with 17 to 19% fewer Newton iterations. 3e-4,
+# 1e-3 and trapezoidal integration did not.
+SOLVER = "reltol=2e-4"
+
 # CLK starts high and falls inside the power-on reset, so the operating
 # point is solved in P1, where the sampler's and the DAC's plates are all
 # driven. Started in P2, the shorted left plates of the samplers float, and
@@ -71,6 +77,7 @@ def deck(header, netlist, vdd, rst, stop, data, windows):
     reset = " ".join(f"{time:.9g} {level:.4g}" for time, level in rst)
     return f"""* bitstream run
 .include {header}
+.option {SOLVER}
 .include {netlist}
 {includes}
 
