@@ -47,11 +47,11 @@ VCMI = VREFN + (VREFP - VREFN) / 12
 # it must be after power-up, so that the feedback settles in reset.
 POWER_ON = 8
 
-# A looser relative tolerance for this run alone: paired 30-cycle runs at
-# every corner kept every bit and both integrators' sampled states within
-# 0.08 mV of the default's, with 17 to 19% fewer Newton iterations. 3e-4,
-# 1e-3 and trapezoidal integration did not.
-SOLVER = "reltol=2e-4"
+# A looser truncation error tolerance for this run alone: paired 30-cycle
+# runs at every corner kept every bit and both integrators' sampled states
+# within 0.07 mV of the default's, with 16 to 17% fewer Newton iterations.
+# Relative tolerances of 2e-4 to 1e-3 and trapezoidal integration did not.
+SOLVER = "trtol=14"
 
 # CLK starts high and falls inside the power-on reset, so the operating
 # point is solved in P1, where the sampler's and the DAC's plates are all
