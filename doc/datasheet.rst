@@ -11,8 +11,9 @@ Supply-Insensitive Temperature Sensor, IHP SG13G2
 
 The IP measures die temperature on a 1.2 V rail that it shares with digital
 logic. A four-transistor threshold-voltage cell with a self-biased pMOS
-mirror gives a voltage VSENS that falls by about 2 mV/K and does not follow
-the supply, and a PTAT current from a weak-inversion beta multiplier cancels
+mirror gives a voltage VSENS that falls by 1.67 mV/K at typ (1.58 to 1.76
+mV/K over the corners, sensor_dc, extracted) and does not follow the
+supply, and a PTAT current from a weak-inversion beta multiplier cancels
 most of its curvature. A second-order one-bit switched-capacitor
 delta-sigma modulator at 1 MHz compares VSENS with the reference VREFX, and
 the sinc3 decimator ts_sinc3 turns its bitstream into one 25-bit word every
@@ -22,8 +23,9 @@ from -40 to 125 C.
 The analog part, ts_top, is a set of hand-written SPICE subcircuits on the
 kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. The sensor
 core ts_sensor is drawn and its rows are judged on the extracted netlist.
-The decimator is synthesisable SystemVerilog, placed and routed by the kit's
-stock OpenROAD flow.
+The decimator is synthesisable SystemVerilog, placed and routed by
+OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform with the departures
+from its stock settings listed in Section 4.2.
 
 2. Ports
 ========
@@ -36,7 +38,8 @@ Port      Direction  Function
 VDD       supply     1.08 to 1.32 V, shared with logic
 VSS       supply     ground
 CLK       input      1 MHz, 50 % duty; P1 follows CLK high
-RST       input      active high, asynchronous; released at the start of a P1
+RST       input      active high, asynchronous; released at the start of a P1;
+                     held for at least 8 cycles with CLK running after power-up
 VREFX     input      reference that VSENS is sampled against, 0.50 V
 VREFP     input      upper DAC reference, 0.85 V
 VREFN     input      lower DAC reference, 0.25 V
@@ -44,10 +47,18 @@ BS        output     bitstream, valid from 150 ns after CLK falls until the next
 RSTN      output     synchronised reset, active low, for the decimator's rst_n
 ========  =========  ==============================================================
 
-The decimator ts_sinc3 has the ports below. Its rst_n is driven by RSTN,
-which rises 0.52 to 1.26 ns after the CLK edge that starts the modulator's
-first cycle (fast_hot to slow_cold), so that the decimator's first bit is
-the forced bit of that cycle.
+RSTN rises 0.52 to 1.26 ns after the CLK edge that starts the modulator's
+first cycle, and BS makes its last change 1.3 to 3.3 ns after each CLK fall
+(fast_hot to slow_cold, bitstream bench, signoff sim of 6d4cb08). The bench
+prints both at every corner. The project's rows rstn_release_early and
+rstn_release_late hold the release of RSTN to 0.4 to 5.0 ns after the
+nearest CLK rising edge, and bs_valid holds the last change of BS to at
+most 150 ns after each CLK fall, the figures that the decimator's
+constraints assume.
+
+The decimator ts_sinc3 has the ports below. Its rst_n is driven by RSTN, so
+that the decimator's first bit is the forced bit of the modulator's first
+cycle.
 
 ========  =========  ==============================================================
 Port      Direction  Function
@@ -73,6 +84,17 @@ Clock                  1 MHz               from the system; 256 cycles a word
 VREFX, VREFP, VREFN    0.50, 0.85, 0.25 V  each through at most 1 kOhm
 Process corners        tt, ss, ff          with the resistor and capacitor corners
 =====================  ==================  ============================================
+
+The hold of RST after power-up lets the switched-capacitor common-mode
+feedback settle. The integrators' outputs start at VDD, and the feedback
+needs the held cycles to bring them down to VCMO.
+
+Below 1.08 V the sensor keeps running and nothing flags the low supply. At
+0.6 V VSENS lies 19 to 116 mV below its value at 1.08 V at typ, 32 to 188 mV
+at slow_cold and 9 to 14 mV at fast_hot over -40 to 125 C, which reads as
+up to 107 C too hot (sensor_low_supply bench at the three corners,
+extracted). A supply monitor outside the IP must discard the words taken
+below 1.08 V.
 
 4. Characteristics
 ==================
@@ -140,17 +162,58 @@ Routing violations                          max 0     0         routed
 ==========================================  ========  ========  ======
 
 The decimator has 1,787 cells without fill (187 flip-flops) on 23,239 um2 of
-cell area, routed with the stock flow in 134 s. Setup has hundreds of
-nanoseconds to spare at 1 MHz, and both slacks are set by hold. In the
-whole-IP run the co-simulated decimator's first word equals the bit-true
-sinc3 of the same 256 bits at every corner, and the model's window holds
-exactly as many ones as the transistors' (131, 203 and 50 of 256 at typ,
-slow_cold and fast_hot).
+cell area, routed in 134 s. Setup has hundreds of nanoseconds to spare at
+1 MHz, and both slacks are set by hold. After the whole-IP transient the
+run's own CLK, RSTN and BS edges are played into the decimator in Icarus,
+and its first word is compared with the bit-true sinc3 of the same 256 bits.
+The two were equal at every corner in the CI run of 78935bd, made before the
+decimator left the transient, and the model's window held exactly as many
+ones as the transistors' (131, 203 and 50 of 256 at typ, slow_cold and
+fast_hot).
 
-The modulator offset before trim, the decimated density at 27 C against
-(1 + u) / 2 with the same VSENS, is -0.00003, -0.00051 and 0.00025 of full
-scale at typ, slow_cold and fast_hot, or 0.02, 0.23 and -0.13 C (model_trim,
-model). A 65,536-cycle run of the model at typ gives 0.54 mK rms of
+The flow is OpenROAD-flow-scripts on the ihp-sg13g2 platform. Its
+configuration departs from the platform's settings and the flow's defaults
+as listed below.
+
+==========================  ===================  ====================  ==================================================
+Setting                     Stock                Decimator             Reason
+==========================  ===================  ====================  ==================================================
+Routing tracks              platform's own       own, x pitch 0.48 um  the platform's tracks swap the x and y pitches and
+                                                 and y pitch 0.42 um   miss the pins
+                                                 on Metal1 to Metal5
+Global routing adjustment   0.05                 0.3                   takes 30 % of the capacity of Metal2 to Metal5
+                                                                       from global routing, no reason recorded
+FILL_CELLS                  fill_1, fill_2,      fill_1, fill_2        decap cells are only clean when placed before
+                            decap_4, decap_8                           detailed routing
+PLACE_DENSITY               0.65                 0.60                  spreads the cells, no reason recorded
+ABC_AREA                    0 (speed)            1 (area)              the 1 MHz clock leaves hundreds of nanoseconds
+                                                                       of slack
+CORNERS                     none (typical        slow fast             repair sees both libraries, so hold is fixed at
+                            library alone)                             the fast corner too
+HOLD_SLACK_MARGIN           none (0)             0.1 ns                hold repair aims at 0.1 ns, no reason recorded
+CTS_CLUSTER_SIZE            none                 8                     the library's fanout limit of 8 binds the tree
+CTS_BUF_DISTANCE            none                 100 um                clock buffer spacing, no reason recorded
+SYNTH_HDL_FRONTEND          none (read_verilog)  slang                 reads the SystemVerilog source through slang,
+                                                                       no reason recorded
+OR_SEED                     none                 4217                  fixes the detailed router's seed, no reason recorded
+==========================  ===================  ====================  ==================================================
+
+Six of the settings have no recorded reason. The design review (entry 33)
+reran the flow with the platform's stock settings and found that it routes
+clean as well. They stay because the signed-off layout was made with them.
+
+The modulator offset before trim comes from the transistors. With VSENS at
+VREFX, integrator 1 and its sampler shift the density by up to 0.0048 in 30
+mismatch samples at typ (row integrator1_mismatch, schematic), about 2.3 C
+at the slope of 0.0021 per kelvin. At the corners the density corrected by
+integrator 1's final state differs from (1 + u) / 2 by 5e-6, 1.7e-4 and
+3.2e-5 at typ, slow_cold and fast_hot (row corrected_density, transistors).
+Both figures come from the CI run of 78935bd. The model gives -0.00003,
+-0.00051 and 0.00025 of full scale at 27 C (0.02, 0.23 and -0.13 C,
+model_trim), which is the sampler's load shift alone, because the model's
+comparator and OTA offsets are zero and it has no charge injection.
+
+A 65,536-cycle run of the model at typ gives 0.54 mK rms of
 quantisation noise in the decimator's band and a noise slope of 41 dB a
 decade (spectrum bench, run by ``make plots`` on the tree of commit
 79f2f53).
@@ -214,7 +277,10 @@ Each bench that uses the model first runs the blocks at its own corner: the
 sensor's DC sweep with a load step and a 1 MHz AC point, both OTAs' DC gain
 and input capacitance with ts_bias, and the kit's cap_cmim at the sizes of
 the modulator's netlist. The comparator's offset is zero at the corners,
-which carry no mismatch.
+which carry no mismatch, and the model has no OTA offset and no charge
+injection. The OTA gains and input capacitances are taken at the corner's
+own temperature and held over the whole sweep from -40 to 125 C, while only
+the sensor's table follows the temperature.
 
 7. Verification
 ===============
@@ -222,26 +288,46 @@ which carry no mismatch.
 ``signoff run`` judges every row on two configurations, signoff/tsense.toml
 (the specification's rows, kind models) and signoff/ts_sensor.toml (DRC, LVS
 and extraction of the drawn core). The whole circuit runs in ngspice for 256
-cycles from reset at every corner, with the decimator co-simulated in Icarus
-through d_cosim. Four planted faults are checked: a start-up pull-up with its
-gate on VDD (start-up current), a decimal slip in the width of the
-correction's output device (the model's temperature error), a channel-track
-pitch under the Metal4 space rule (DRC), and a comb delay register loaded
-from the wrong stage (the decimator's bench). Each was caught in the CI run
-of commit 78935bd.
+cycles from reset at every corner, and the decimator then runs in Icarus on
+the run's own CLK, RSTN and BS edges. Four planted faults are checked: a
+start-up pull-up with its gate on VDD (start-up current), a decimal slip in
+the width of the correction's output device (the model's temperature
+error), a channel-track pitch under the Metal4 space rule (DRC), and a comb
+delay register loaded from the wrong stage (the decimator's bench). Each was
+caught in the CI run of commit 78935bd.
 
 The items below are open and listed in signoff/pending.
 
-=====================  =================================================================
-Item                   Reason
-=====================  =================================================================
-bitstream_points       930 to 1,032 accepted time points a cycle in the whole-IP run
-                       against 250, out of reach after three recorded attempts. Points
-                       are forced through every switching burst, and the co-simulated
-                       decimator adds about 380 a cycle.
-ci_time                the CI run took 47.1 minutes against the 30 that it aims at, set
-                       by the three whole-IP runs of 2,168 to 2,410 s of one thread
-=====================  =================================================================
+==========================  =================================================================
+Item                        Reason
+==========================  =================================================================
+bitstream_points            930 to 1,032 accepted time points a cycle in the whole-IP run
+                            against 250 (CI run of 78935bd, before the decimator left the
+                            transient), out of reach after three recorded attempts. Points
+                            are forced through every switching burst.
+ci_time                     the CI run took 47.1 minutes against the 30 that it aims at (clean
+                            clone of 78935bd), set by the three whole-IP runs of 2,168 to
+                            2,410 s of one thread
+trim_search                 the digital trim search, named as later work, is not built (the
+                            offset DAC ts_trimdac, the trim block ts_trim and the trim_search
+                            bench)
+remote_diode                the remote-diode input, named as later work, is not built (MODE,
+                            D+ and D- on ts_top, the current units of ts_diode_bias and the
+                            remote rows)
+ota_gain_at_swing           at fs, 1.08 V and 125 C the OTA gain falls from 74.6 dB at zero
+                            output to 58.0 dB at 0.4 V of differential output, and no row
+                            measures the gain at swing
+model_agreement_corrected   the agreement row counts ones in steps of 0.0039 of density, and
+                            the model's density corrected by its final state is not yet held
+                            against the transistors'
+supply_noise                no bench drives the supply with a square locked to CLK, which
+                            moves VSENS in steps of about 0.38 mV held for each half-period
+drawn_core                  the long PB and BP tracks cost 2.4 dB of rejection at 1 MHz,
+                            MBP1 and MBP2 sit in AB order, and the 20 pF decoupling capacitor
+                            of ts_top is one device beyond the kit's largest MIM size
+rule_tests                  the rule measurement has no wide-line cases on Metal3 to Metal5
+                            and no case of a blocked or unconnected tie
+==========================  =================================================================
 
 Not covered by any run: mismatch samples of the whole-IP run, the whole-IP
 run at the range crossings, and gate-level simulation of the routed

@@ -740,8 +740,8 @@ sensing capacitors undefined.
 
 ts_clkgen is written by hand from six gate subcircuits in the same file: an
 inverter, NOR2, NOR3, NAND3, a static latch with a clear input and clocked
-feedback, and an RC delay on rppd and cap_cmim (about 5 ns at typ). It has
-90 transistors, against 186 in the first cut. Its parts are listed below.
+feedback, and an RC delay on rppd and cap_cmim. It has 90 transistors,
+against 186 in the first cut. Its parts are listed below.
 
 .. list-table:: Parts of ts_clkgen
    :header-rows: 1
@@ -763,7 +763,7 @@ feedback, and an RC delay on rppd and cap_cmim (about 5 ns at typ). It has
    * - phases
      - 20
      - P1, P2 from NOR2 gates that wait for the other delayed phase, and
-       P1D, P2D one RC delay later, each with its complement
+       P1D, P2D about 0.5 to 1 ns later, each with its complement
    * - comparator clock
      - 6
      - CK = NOR(P1, P1D, RSTL)
@@ -772,10 +772,15 @@ feedback, and an RC delay on rppd and cap_cmim (about 5 ns at typ). It has
      - PG = P2D while RDY is high or RSTL is asserted, and cross-coupled
        NAND3 gates that give DP or DN by D and DB, break before make
 
-Each phase rises one RC delay after the delayed copy of the other has
-fallen, and its own delayed copy follows it by one more RC delay, so the gaps
-between P1 and P2 and between P1D and P2D are two RC delays. The clkgen_reset bench (schematic) gives the
-figures below.
+Each phase rises one long RC delay (82 kOhm and 100 fF) after the delayed
+copy of the other has fallen, and its own delayed copy follows it by a short
+one (3 kOhm and 20 fF). Only the falling edges need the lag, so that the
+bottom-plate switches open first, and a short lag keeps the edges of a phase
+and its copy in one switching burst of the simulator. The whole-IP run
+therefore meets two bursts after each CLK edge, not four (Section 2.5). In
+that run each phase is below 6% of the supply when its copy leaves 90% of
+it, at every corner. The clkgen_reset bench (schematic, commit bc078a3)
+gives the figures below.
 
 .. list-table:: Timing of ts_clkgen (clkgen_reset bench, schematic)
    :header-rows: 1
@@ -786,25 +791,25 @@ figures below.
      - Shortest CK pulse (ns)
      - Reset errors
    * - typ
-     - 11.1
-     - 6.1
-     - 505.6
+     - 9.0
+     - 0.67
+     - 508.9
      - 0
    * - slow_cold
-     - 16.5
-     - 8.9
-     - 507.8
+     - 12.9
+     - 1.05
+     - 512.8
      - 0
    * - fast_hot
-     - 8.4
-     - 4.9
-     - 504.5
+     - 7.1
+     - 0.49
+     - 507.1
      - 0
 
 CK rises once P1D has fallen and falls with the next P1, so the comparator
 decides after the sampling switches open and precharges at the start of P1,
-10 ns after the CLK edge. RDY therefore stays high until P2D has fallen, and
-the DAC gate needs no hold term. The comparator's precharge used to fall on
+one long RC delay after the CLK edge. RDY therefore stays high until P2D
+has fallen, and the DAC gate needs no hold term. The comparator's precharge used to fall on
 the CLK edge itself, in the same few hundred picoseconds as the whole clock
 tree, and that burst stopped the simulator (Design Failures of the
 Temperature Sensor, Section 2.2).
@@ -829,11 +834,11 @@ the output level, and VCMO stays its reference and is never driven. RST must
 be held for 8 cycles after power-up so that the feedback settles. The
 bitstream bench holds it as long from its operating point and prints how far
 the output and input levels of both integrators lie from VCMO and VCMI at
-the end of each reset. The worst of both resets is 5.6 mV at typ, 2.6 mV at
-slow_cold and 16.5 mV at fast_hot (bitstream bench, schematic), each on the
-output level. At fast_hot that is the static error of the feedback: in the
-running cycles the output level sits 13 to 27 mV above VCMO, depending on
-the phase.
+the end of each reset. The worst of both resets is 5.9 mV at typ, 2.4 mV at
+slow_cold and 18.4 mV at fast_hot (bitstream bench, signoff sim of
+6d4cb08), each on the output level. At fast_hot that is mostly the static
+error of the feedback, and the sink that gives CMC its DC path adds about
+1 mV of it.
 
 2.5 Whole-IP simulation
 -----------------------
@@ -846,7 +851,10 @@ after each CLK edge, each reset edge and each phase edge. Without them
 ngspice stops with 'timestep too small' within some tens of cycles, and
 with points every 1 ns the run at fast_hot stopped after 20 us once the
 sensor was extracted (Design Failures of the Temperature Sensor, Section
-2.2).
+2.2). CLK starts high for 0.2 us, inside the power-on reset, so that the
+operating point is solved in P1 with every sampler and DAC plate driven.
+After the run the decimator plays back in Icarus on the run's own CLK,
+RSTN and BS edges.
 
 The profile below compares 30-cycle runs of the whole IP from reset at typ
 (schematic), the first cut with its forced points through 25 ns after each
@@ -890,18 +898,53 @@ machine.
 
 The cut came from two places. The clock generator lost 96 of its 186
 transistors, which makes each Newton iteration about a third cheaper, and
-the forced points now cover the bursts alone, about 17 ns of each half
-period instead of 25 ns. The whole-IP run still takes more than twice the
-480 s of one thread that the architecture allows, because each accepted
-point costs about 7 ms, nine tenths of it in evaluating the PSP devices, and
-the forced points hold about 400 of the 548 points a cycle.
-The bitstream_points row bounds the accepted points a cycle at 250, where
-the run would fit 480 s at that cost, and the bench prints its CPU seconds
-beside it.
+the forced points now cover the bursts alone. That profile counted accepted
+points, and the bitstream_points row bounds them at 250 a cycle. A later
+profile over 20 cycles at typ, one change at a time, showed that the CPU
+time follows the Newton iterations instead, about 2 ms each over the 1,678
+equations of the extracted IP, nine tenths of it in evaluating the PSP
+devices. The forced points made no measurable difference, and most
+iterations fall in the switching bursts after each clock edge. The
+bitstream_iterations row therefore bounds the iterations a cycle at 730,
+which fits the 480 s of one thread that the architecture allows.
 
-With the extracted sensor and points every 0.5 ns the bench takes 648, 657
-and 586 accepted points a cycle at typ, slow_cold and fast_hot, and 1493,
-1487 and 1348 s of one thread while the other benches share the eight cores
-(CI run of d758aa3, transistors). A paired run at typ with points every
-1 ns gave the same density to six digits and a corrected density 1.4e-6
-away (bitstream bench, typ).
+Three changes followed (Design Failures of the Temperature Sensor, Section
+5.7). The decimator left the transient and plays back in Icarus on the
+run's own edges, which removed the XSPICE instance and its event-driven
+step control. The operating point converges without a fallback, since
+CMC has a DC path and the run starts in P1. Each delayed phase now follows
+its phase by about 0.5 to 1 ns, so two bursts follow each CLK edge in place
+of four. The bench runs at a truncation error tolerance (trtol) of 14 in
+place of 7, which kept every bit and both integrators' sampled states
+within 0.07 mV in paired 30-cycle runs at every corner. Trapezoidal
+integration and relative tolerances of 2e-4 to 1e-3 also kept every bit
+but moved integrator 2 by more than 0.1 mV, and are not used. The table below gives the
+bench before and after. Before is one corner at a time on an idle
+machine, after is the three corners at once.
+
+.. list-table:: Whole bitstream bench before (21bb608) and after (6d4cb08)
+   :header-rows: 1
+
+   * - Corner
+     - Iterations a cycle
+     - Accepted points a cycle
+     - CPU seconds
+   * - typ
+     - 4228 to 1774
+     - 1027 to 410
+     - 2345 to 1036
+   * - slow_cold
+     - 4233 to 1836
+     - 1032 to 429
+     - 2335 to 1074
+   * - fast_hot
+     - 3827 to 1690
+     - 930 to 390
+     - 2127 to 991
+
+The run still takes 2.3 to 2.5 times the iterations that the row allows.
+With ideal sources in place of the phase gates of ts_clkgen a 30-cycle run
+at typ took 2078 iterations a cycle against 2075 with the gates, so the
+phases no longer set the cost. The rest comes from the CLK edges
+themselves, where the comparator, the DAC switches, both samplers and both
+OTAs switch within a few nanoseconds.

@@ -385,8 +385,8 @@ on the constant VREFX alone, so the cost comes with the first event-driven
 instance in the circuit and not from the decimator or its edges. ngspice
 then solves the operating point with its event-driven algorithm and takes
 the transient steps under its event breakpoint rules. No setting that
-restores the plain step control was found. The co-simulation is kept, and
-the cost is listed with tsense:spec:bitstream_points and ci_time.
+restores the plain step control was found. The decimator has since left the
+transient (Section 5.7).
 
 5.6 No reset port for the decimator
 -----------------------------------
@@ -398,3 +398,195 @@ falls, and its first bit can be a reset bit in place of the forced bit of
 the modulator's first cycle. ts_top now has the output RSTN, RSTI through
 one inverter, which the whole-IP run loads with 50 fF and feeds to the
 co-simulated decimator.
+
+5.7 Cost of the whole-IP run
+----------------------------
+
+The bitstream bench at 21bb608 took 4228, 4233 and 3827 Newton iterations
+a cycle and 2345, 2335 and 2127 s of one thread at typ, slow_cold and
+fast_hot (signoff sim of the bench alone, one corner at a time, idle
+machine), 80 to 89% of its 45-minute limit. The CPU time follows the Newton
+iterations, not the accepted points, and most iterations fall in the
+switching bursts after each clock edge. Four changes were made or tried, one
+at a time, each counted with ngspice's rusage.
+
+The decimator left the transient first. It acts on the bitstream alone, so
+the bench now plays the run's own CLK, RSTN and BS edges into rtl/ts_sinc3.sv
+in Icarus after the transient, and the deck holds no XSPICE instance. The
+first run at typ took 2669 iterations and 646.5 accepted points a cycle
+(bitstream bench at typ, signoff sim of 12dcdf5 with the operating point
+check left out, on a loaded machine).
+
+Every whole-IP run then still started from a failed operating point:
+Newton's iteration failed, dynamic gmin stepping reported a singular matrix
+at NC of ts_bias, gmin and source stepping failed, and ngspice fell back to
+a transient operating point. Operating point decks of the whole IP at typ
+showed the cause. 1 GOhm from NC to VSS only moved the singular report to
+other nodes, while 1 GOhm from CMC of each OTA to VSS alone let dynamic
+gmin stepping complete with no singular report. CMC is held by the
+switched-capacitor common-mode feedback as charge alone, so neither it nor
+the output common mode has a DC solution. ts_ota now has a sink of 0.15 nA
+on CMC (0.85 nA at fast_hot), which shifts the running common mode by 1 mV
+(5.5 mV at fast_hot), and ts_bias has a long device beside XM1C that gives
+NC a path in the zero-current state.
+
+Plain Newton still fails on the whole IP. With the OTAs, the comparator and
+the clock generator replaced by fixed sources the operating point converges
+at once, and it still fails with CMC held by an ideal source, so the OTAs'
+state at DC is what it cannot reach. Dynamic gmin stepping completes from
+there, but whether it logs a singular matrix on the way changed with small
+changes of the netlist. A first sink biased from 1.4 nA gave clean
+whole-IP runs at the three corners, yet its weak bias node made the
+operating point of ota_ac and of the model's OTA deck fall back at
+slow_cold, and a sink biased from 25 nA logged a singular matrix at the
+clock generator's SR stage at fast_hot. In every such case the reported
+node was one that floats in P2: the samplers' shorted left plates, the
+refresh capacitors' top plates or a gate stack. The bitstream bench now
+starts CLK high for its first 0.2 us, inside the power-on reset, so the
+operating point is solved in P1, where the sampler's and the DAC's plates
+are all driven. With that start and the 25 nA bias, the whole-IP operating
+point, ota_ac and the model's OTA deck log neither a singular matrix nor a
+fallback at any of the three corners (operating point decks of each). The
+model's sensor sweep logged a singular matrix at fast_hot on its first
+point, -40 C, and now sweeps downwards from 125 C, which is clean at every
+corner. The benches still fail on any singular report or fallback in
+their logs, since a later change can bring one back.
+
+The clock generator's delayed phases lagged their phases by a full RC
+delay, about 5 ns, so each CLK edge brought four bursts: the edge, the
+delayed copy, the other phase and its delayed copy. The lag is now a short
+RC of 3 kOhm and 20 fF (0.5 to 1.1 ns in clkgen_reset) and the gap a longer
+one of 82 kOhm and 100 fF, so a phase and its copy switch in one burst and
+two bursts remain. Runs of the bitstream bench with 30 measured cycles in
+place of 256 (extracted sensor, method gear, 44.6 cycles with the power-on
+reset and the reset in the window, the first CMC sink in place) gave the
+figures below, before and after the change of bc078a3.
+
+.. list-table:: Iterations and accepted points a cycle, 30-cycle runs
+   :header-rows: 1
+
+   * - Corner
+     - Before, iterations
+     - After, iterations
+     - Before, points
+     - After, points
+   * - typ
+     - 2552
+     - 2062
+     - 626
+     - 481
+   * - fast_hot
+     - 2393
+     - 1958
+     - 578
+     - 452
+
+The run at slow_cold before the change was stopped unfinished, and its run
+after the change took 2130 iterations and 497 points a cycle. Every row of
+clkgen_reset and comparator holds at the three corners (least gap 7.1 ns at
+fast_hot, schematic).
+
+Solver settings came last. A paired run repeats the 30-cycle run with one
+setting changed, and the setting is kept only where every bit and both
+integrators' differential outputs, sampled 2 ns before each rising CLK edge
+over the 31 cycles after the reset, agree within 0.1 mV at every corner.
+The table below gives the pairs, trap and the tolerance of 1e-3 on the
+netlist of bc078a3, the last two rows on that of 40073aa and the others on
+that of 3cd162c, each against gear at the default tolerances (reltol =
+1e-4, trtol = 7) on the same netlist.
+
+.. list-table:: Paired 30-cycle runs (iterations a cycle; largest x1 and x2 differences)
+   :header-rows: 1
+
+   * - Setting
+     - typ
+     - slow_cold
+     - fast_hot
+     - Kept
+   * - method = trap
+     - 2062 to 1604; 0.010, 0.041 mV
+     - 2130 to 1668; 0.094, 0.61 mV
+     - 1958 to 1545; 0.21, 1.41 mV
+     - no
+   * - reltol = 1e-3
+     - 2062 to 1134; 0.078, 0.48 mV
+     - timestep too small in the search run
+     - 1958 to 1104; 0.019, 0.21 mV
+     - no
+   * - reltol = 3e-4
+     - 2075 to 1493; 0.029, 0.19 mV
+     - 2142 to 1572; 0.019, 0.12 mV
+     - 1972 to 1458; 0.004, 0.031 mV
+     - no
+   * - trtol = 14
+     - 2075 to 1712; 0.010, 0.015 mV
+     - 2142 to 1791; 0.005, 0.041 mV
+     - 1972 to 1656; 0.005, 0.066 mV
+     - yes
+   * - reltol = 2e-4
+     - 2075 to 1680; 0.018, 0.080 mV
+     - 2142 to 1767; 0.009, 0.030 mV
+     - 1972 to 1630; 0.006, 0.078 mV
+     - yes
+   * - reltol = 2e-4 and trtol = 14
+     - 2075 to 1424; 0.012, 0.023 mV
+     - 2142 to 1460; 0.006, 0.013 mV
+     - timestep too small in the measured run
+     - no
+   * - reltol = 2e-4, netlist of 40073aa
+     - 2073 to 1680; 0.020, 0.13 mV
+     - 2144 to 1768; 0.020, 0.18 mV
+     - 1968 to 1627; 0.006, 0.080 mV
+     - no
+   * - trtol = 14, netlist of 40073aa
+     - 2073 to 1711; 0.007, 0.062 mV
+     - 2144 to 1790; 0.002, 0.008 mV
+     - 1968 to 1654; 0.005, 0.066 mV
+     - yes
+
+No setting changed a bit. trap moves integrator 2 by up to 1.41 mV, and the
+looser relative tolerances by up to 0.48 mV, so the bound of 0.1 mV
+decides. reltol = 2e-4 passed on one netlist and moved integrator 2 by
+0.18 mV on the next, after a change of the CMC sink alone, so the state
+differences near the bound are not a property of the setting alone.
+trtol = 14 passed on both, with at most 0.066 mV, and the bitstream bench
+takes it, which removes 16 to 17% of the iterations. The two settings stop
+the run at fast_hot together. chgtol = 1e-12 was not tried, because it had turned a +8.3 mV
+decision into a wrong bit.
+
+With ideal sources in place of the phase gates of ts_clkgen, the 30-cycle
+run at typ took 2078 iterations a cycle against 2075 (netlist of 3cd162c,
+operating point left to fall back), so the phases no longer set the cost.
+The rest comes from the edges themselves, where the comparator, the DAC
+switches, both samplers and both OTAs switch within a few nanoseconds.
+
+The table below gives the whole bitstream bench before and after, from
+rusage and the CPU seconds that the bench prints. Before is 21bb608, one
+corner at a time on an idle machine. After is 6d4cb08, the three corners
+at once on an otherwise idle machine.
+
+.. list-table:: Whole bitstream bench, before and after
+   :header-rows: 1
+
+   * - Corner
+     - Iterations a cycle
+     - Accepted points a cycle
+     - CPU seconds
+   * - typ
+     - 4228 to 1774
+     - 1027 to 410
+     - 2345 to 1036
+   * - slow_cold
+     - 4233 to 1836
+     - 1032 to 429
+     - 2335 to 1074
+   * - fast_hot
+     - 3827 to 1690
+     - 930 to 390
+     - 2127 to 991
+
+The iterations fell by 56 to 58% and the CPU time by 53 to 56%, under the
+1,200 s of one thread that was aimed at, and the slowest corner took 18.0
+minutes of wall time, so the bench's limit is now 40 minutes. The
+iterations a cycle are still 2.3 to 2.5 times the 730 of the
+bitstream_iterations row, which stays open.

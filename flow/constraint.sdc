@@ -21,14 +21,16 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The comparator drives bs from 150 ns after CLK falls and holds it until
-# the next fall, while the decimator samples it on CLK rising
+# bs changes at most 3.3 ns after CLK falls in the whole-IP runs, held to
+# 150 ns by the row bs_valid, and stays until the next fall, while the
+# decimator samples it on CLK rising
 set_input_delay -clock clk -clock_fall -max 150.0 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min 0.0   [get_ports bs]
 
 # rst_n is RSTN of the IP, asserted asynchronously. It rises 0.52 to 1.26 ns
-# after CLK in the whole-IP runs, and the decimator retimes the release to
-# the falling edge.
+# after CLK in the whole-IP runs, held to 0.4 to 5.0 ns by the rows
+# rstn_release_early and rstn_release_late, and the decimator retimes the
+# release to the falling edge.
 set_input_delay -clock clk -max 5.0   [get_ports rst_n]
 set_input_delay -clock clk -min 0.4   [get_ports rst_n]
 

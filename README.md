@@ -5,7 +5,7 @@
 This IP measures die temperature on a noisy 1.2 V rail shared with logic. A
 four-transistor threshold-voltage cell with the improved bias circuit of "A
 Low-Power Supply-Insensitive Temperature Sensor in 90nm CMOS Process"
-(Section II.B) gives a voltage VSENS that falls by about 1.7 mV/K. A pMOS
+(Section II.B) gives a voltage VSENS that falls by about 1.67 mV/K at typ. A pMOS
 mirror biases the cell from its own current in place of an error amplifier,
 so VSENS does not follow the supply, and a PTAT current from a
 weak-inversion beta multiplier on rppd, added to the output stack, cancels
@@ -155,8 +155,7 @@ signoff/pending, which `make test` prints.
 
 ## 3. Use
 
-The project needs ngspice 45 with its d_cosim code model and Icarus
-Verilog's ivlng library, Icarus Verilog 13, Yosys, OpenROAD with
+The project needs ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with
 OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), KLayout with
 the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), python3 with NumPy,
 pytest and the klayout module (and matplotlib for `make plots`), and
@@ -181,7 +180,8 @@ run` on every configuration in signoff/:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`. Two targets
+`.ci/run` installs what the project uses, the Python packages into a
+virtual environment under build/venv, and runs `make test`. Two targets
 run outside CI and write records that are committed: `make crossings` runs
 each block's shortest bench at the crossings of the supply, temperature,
 process and passive ranges into doc/crossings.md, and `make plots` draws
@@ -195,7 +195,7 @@ corners.
 |---|---|
 | ip/ | one SPICE file for each cell |
 | layout/ | the klayout.db script that draws ts_sensor, and rules.py, the own measurement of LU.b and wide-line spacing |
-| benches/ | ngspice testbenches, the bitstream, integrator 1, model_trim and sinc3 command benches, the decimator's co-simulation harness, and the crossings configuration |
+| benches/ | ngspice testbenches, the bitstream, integrator 1, model_trim and sinc3 command benches, the harness that plays the whole-IP run's edges into the decimator, and the crossings configuration |
 | measure/ | trim fit, supply shift, PSRR, start-up, saturation margin, density, reset levels, offset, decimated trim and bit-true sinc3 measurement, and the datasheet's plots |
 | model/ | the real-number model of the sensor and modulator, its testbenches, and the block runs and Icarus runs that feed it |
 | rtl/ | the sinc3 decimator, its self-checking testbench around the model and its reset test |
