@@ -3,7 +3,7 @@
 * ============================================================================
 
 XDUT  VDDS VSS VSENS ts_sensor
-VDD   VDDA 0   1.08
+VDD   VDDA 0   {vdd}
 RVDD  VDDA VDDS 1
 VSS   VSS  0   0
 RLOAD VSENS 0  1T
