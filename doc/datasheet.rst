@@ -90,11 +90,11 @@ feedback settle. The integrators' outputs start at VDD, and the feedback
 needs the held cycles to bring them down to VCMO.
 
 Below 1.08 V the sensor keeps running and nothing flags the low supply. At
-0.6 V VSENS lies 19 to 116 mV below its value at 1.08 V at typ, 32 to 188 mV
-at slow_cold and 9 to 14 mV at fast_hot over -40 to 125 C, which reads as
-up to 107 C too hot (sensor_low_supply bench at the three corners,
-extracted). A supply monitor outside the IP must discard the words taken
-below 1.08 V.
+0.6 V VSENS lies 19 to 117 mV below its value at the corner's supply at
+typ, 32 to 188 mV at slow_cold and 10 to 15 mV at fast_hot over -40 to 125
+C, which reads as up to 107 C too hot (sensor_low_supply bench at the
+three corners, extracted, signoff sim of 90e4b64). A supply monitor outside
+the IP must discard the words taken below 1.08 V.
 
 4. Characteristics
 ==================
@@ -108,8 +108,8 @@ The table gives the specification's rows at the three corners, typ (tt,
 -40 to 125 C at each corner. Every figure is labelled with its source: the
 model, the schematic, the extracted sensor, or transistors for the whole
 circuit with the extracted sensor. The figures come from the CI run of
-commit 78935bd (``.ci/run`` on a clean clone with an empty HOME,
-2026-12-25).
+commit f61e90e (``.ci/run`` on a clean clone with an empty HOME,
+2026-12-26).
 
 ======================================  ==========  ========  =========  ========  ==================
 Row                                     Limit       typ       slow_cold  fast_hot  Source
@@ -126,12 +126,12 @@ Least core, branch or bias current      min 1.0 uA  1.92 uA   1.31 uA    3.02 uA
 OTA1 DC gain, worse phase               min 60 dB   81.1 dB   83.7 dB    75.4 dB   schematic
 OTA1 phase margin, worse phase          min 60 deg  89.4 deg  97.2 deg   87.2 deg  schematic
 OTA2 DC gain, worse phase               min 60 dB   81.6 dB   84.3 dB    76.3 dB   schematic
-OTA2 phase margin, worse phase          min 60 deg  70.6 deg  72.5 deg   65.8 deg  schematic
-CMFB phase margin                       min 45 deg  81.4 deg  81.1 deg   82.6 deg  schematic
-Density against prediction              max 0.02    0.0001    0.0036     0.0011    transistors
-Model density against transistors       max 0.01    0         0          0         model, transistors
+OTA2 phase margin, worse phase          min 60 deg  70.6 deg  72.5 deg   65.9 deg  schematic
+CMFB phase margin                       min 45 deg  81.2 deg  80.9 deg   82.3 deg  schematic
+Density against prediction              max 0.02    0.0001    0.0036     0.0050    transistors
+Model density against transistors       max 0.01    0         0          0.0039    model, transistors
 Decimated temperature error after trim  max 2.5 C   0.18 C    0.46 C     0.32 C    model
-Power at 1.2 V, 27 C                    max 200 uW  100.1 uW                       transistors
+Power at 1.2 V, 27 C                    max 200 uW  99.7 uW                        transistors
 ======================================  ==========  ========  =========  ========  ==================
 
 The start-up rows run the extracted sensor with ts_bias from its schematic.
@@ -166,10 +166,9 @@ cell area, routed in 134 s. Setup has hundreds of nanoseconds to spare at
 1 MHz, and both slacks are set by hold. After the whole-IP transient the
 run's own CLK, RSTN and BS edges are played into the decimator in Icarus,
 and its first word is compared with the bit-true sinc3 of the same 256 bits.
-The two were equal at every corner in the CI run of 78935bd, made before the
-decimator left the transient, and the model's window held exactly as many
-ones as the transistors' (131, 203 and 50 of 256 at typ, slow_cold and
-fast_hot).
+The two were equal at every corner in the CI run of f61e90e. The model's
+window held as many ones as the transistors' at typ and slow_cold (131 and
+203 of 256) and one fewer at fast_hot (50 against 51).
 
 The flow is OpenROAD-flow-scripts on the ihp-sg13g2 platform. Its
 configuration departs from the platform's settings and the flow's defaults
@@ -203,15 +202,16 @@ reran the flow with the platform's stock settings and found that it routes
 clean as well. They stay because the signed-off layout was made with them.
 
 The modulator offset before trim comes from the transistors. With VSENS at
-VREFX, integrator 1 and its sampler shift the density by up to 0.0048 in 30
-mismatch samples at typ (row integrator1_mismatch, schematic), about 2.3 C
+VREFX, integrator 1 and its sampler shift the density by up to 0.0049 in 30
+mismatch samples at typ (row integrator1_mismatch, schematic), about 2.4 C
 at the slope of 0.0021 per kelvin. At the corners the density corrected by
-integrator 1's final state differs from (1 + u) / 2 by 5e-6, 1.7e-4 and
-3.2e-5 at typ, slow_cold and fast_hot (row corrected_density, transistors).
-Both figures come from the CI run of 78935bd. The model gives -0.00003,
+integrator 1's final state differs from (1 + u) / 2 by 4.2e-6, 1.9e-4 and
+6.1e-6 at typ, slow_cold and fast_hot (row corrected_density, transistors).
+Both figures come from the CI run of f61e90e. The model gives -0.00003,
 -0.00051 and 0.00025 of full scale at 27 C (0.02, 0.23 and -0.13 C,
-model_trim), which is the sampler's load shift alone, because the model's
-comparator and OTA offsets are zero and it has no charge injection.
+model_trim, same run), which is the sampler's load shift alone, because
+the model's comparator and OTA offsets are zero and it has no charge
+injection.
 
 A 65,536-cycle run of the model at typ gives 0.54 mK rms of
 quantisation noise in the decimator's band and a noise slope of 41 dB a
@@ -294,20 +294,20 @@ start-up pull-up with its gate on VDD (start-up current), a decimal slip in
 the width of the correction's output device (the model's temperature
 error), a channel-track pitch under the Metal4 space rule (DRC), and a comb
 delay register loaded from the wrong stage (the decimator's bench). Each was
-caught in the CI run of commit 78935bd.
+caught in the CI run of commit f61e90e.
 
 The items below are open and listed in signoff/pending.
 
 ==========================  =================================================================
 Item                        Reason
 ==========================  =================================================================
-bitstream_points            930 to 1,032 accepted time points a cycle in the whole-IP run
-                            against 250 (CI run of 78935bd, before the decimator left the
-                            transient), out of reach after three recorded attempts. Points
-                            are forced through every switching burst.
-ci_time                     the CI run took 47.1 minutes against the 30 that it aims at (clean
-                            clone of 78935bd), set by the three whole-IP runs of 2,168 to
-                            2,410 s of one thread
+bitstream_points            390 to 429 accepted time points a cycle in the whole-IP run
+                            against 250, out of reach after three recorded attempts. The
+                            forced points do not set the cost, and the CPU time follows the
+                            Newton iterations.
+bitstream_iterations        1,690 to 1,836 Newton iterations a cycle against 730, out of
+                            reach after three recorded attempts (from 3,827 to 4,233 before
+                            the run-cost work)
 trim_search                 the digital trim search, named as later work, is not built (the
                             offset DAC ts_trimdac, the trim block ts_trim and the trim_search
                             bench)
@@ -327,6 +327,9 @@ drawn_core                  the long PB and BP tracks cost 2.4 dB of rejection a
                             of ts_top is one device beyond the kit's largest MIM size
 rule_tests                  the rule measurement has no wide-line cases on Metal3 to Metal5
                             and no case of a blocked or unconnected tie
+block_operating_points      the deck benches are not failed on a singular matrix in their
+                            logs, and ota_ac, sensor_dc and sensor_supply log one at some
+                            corners and in many mismatch samples
 ==========================  =================================================================
 
 Not covered by any run: mismatch samples of the whole-IP run, the whole-IP

@@ -51,7 +51,7 @@ it.
        starts from zero states with y = -1.
      - row clkgen_reset (release_in_p1, first_ck_suppressed and
        first_dac_is_dn counted in reset_errors) at every corner, and row
-       model_agreement (met at every corner, CI run of 78935bd).
+       model_agreement (met at every corner, CI run of f61e90e).
    * - 4
      - Shorted Ci parks the OTA inputs at 0.55 V, where the pMOS pair has
        no tail headroom at slow_cold.
@@ -112,7 +112,7 @@ it.
        integrator 1's final state. The model's own corrected density is not
        compared with it yet (entry 38).
      - row corrected_density on the transistors, met at every corner
-       (0.00017 at worst, CI run of 78935bd), and pending row
+       (0.00019 at worst, CI run of f61e90e), and pending row
        model_agreement_corrected.
    * - 12
      - A locked limits file of kind analog for the drawn sensor.
@@ -324,14 +324,15 @@ it.
        nodes. The missing DC path was the OTA's common-mode control node
        CMC, which the switched-capacitor feedback holds as charge alone, and
        1 GOhm from CMC alone let the operating point converge. ts_ota now
-       sinks 0.15 nA (0.85 nA at fast_hot) from CMC, biased from a branch
+       sinks 40 pA (0.23 nA at fast_hot) from CMC, biased from a branch
        of 17 to 40 nA, and a long device beside XM1C of ts_bias gives NC a
        path at zero current. The whole-IP run starts with CLK high, so the
        operating point is solved in P1 with every sampler and DAC plate
        driven, and the model's sensor sweep runs downwards from 125 C. Plain
        Newton still fails on the OTAs, and dynamic gmin stepping completes
-       with no singular matrix at every corner. ota_ac still logs one at
-       RTP of OTA2 in 2 of its 30 mismatch samples, listed as an open item.
+       with no singular matrix at every corner. The deck benches ota_ac,
+       sensor_dc and sensor_supply still log one at some corners and in
+       mismatch samples (CI run of f61e90e), listed as an open item.
      - every run through benches/transient.py (the bitstream, integrator 1,
        model_trim and spectrum benches, and the model's block runs) fails
        when its log reports 'singular matrix' or 'transient op started';
@@ -366,7 +367,7 @@ it.
        0.0048 of density, about 2.3 C.
      - medium
      - The datasheet takes the offset before trim from the transistors
-       (CI run of 78935bd) and names the model's figure as the sampler's
+       (CI run of f61e90e) and names the model's figure as the sampler's
        load shift.
      - the datasheet's offset paragraph, from rows integrator1_mismatch and
        corrected_density.

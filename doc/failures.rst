@@ -425,10 +425,14 @@ showed the cause. 1 GOhm from NC to VSS only moved the singular report to
 other nodes, while 1 GOhm from CMC of each OTA to VSS alone let dynamic
 gmin stepping complete with no singular report. CMC is held by the
 switched-capacitor common-mode feedback as charge alone, so neither it nor
-the output common mode has a DC solution. ts_ota now has a sink of 0.15 nA
-on CMC (0.85 nA at fast_hot), which shifts the running common mode by 1 mV
-(5.5 mV at fast_hot), and ts_bias has a long device beside XM1C that gives
-NC a path in the zero-current state.
+the output common mode has a DC solution. ts_ota now has a sink of 40 pA
+on CMC (0.23 nA at fast_hot, where the sink's own leakage sets it), and
+ts_bias has a long device beside XM1C that gives NC a path in the
+zero-current state. A sink of one unit, 0.85 nA at fast_hot, left the
+output common mode 21.0 mV from VCMO at the end of reset at fast_hot,
+against the reset_levels bound of 20 mV and 16.5 mV before any sink
+(signoff sim of b9e2f85, CI run of 78935bd). The sink is now four units in
+series, which gives 18.4 mV (signoff sim of 6d4cb08).
 
 Plain Newton still fails on the whole IP. With the OTAs, the comparator and
 the clock generator replaced by fixed sources the operating point converges
@@ -445,8 +449,12 @@ refresh capacitors' top plates or a gate stack. The bitstream bench now
 starts CLK high for its first 0.2 us, inside the power-on reset, so the
 operating point is solved in P1, where the sampler's and the DAC's plates
 are all driven. With that start and the 25 nA bias, the whole-IP operating
-point, ota_ac and the model's OTA deck log neither a singular matrix nor a
-fallback at any of the three corners (operating point decks of each). The
+point and the model's OTA deck log neither a singular matrix nor a
+fallback at any of the three corners (operating point decks of each, and
+the CI run of f61e90e). The deck bench ota_ac still logs one at typ, and
+the extracted sensor's DC sweeps in sensor_dc and sensor_supply log them at
+internal resistor nodes, which stays an open item (block_operating_points
+in signoff/pending). The
 model's sensor sweep logged a singular matrix at fast_hot on its first
 point, -40 C, and now sweeps downwards from 125 C, which is clean at every
 corner. The benches still fail on any singular report or fallback in

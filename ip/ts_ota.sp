@@ -113,10 +113,11 @@ XST2N  RTN   P2  CMC  VSS sg13_lv_nmos w=0.5u l=0.5u
 * VSS that junction leakage gives it on silicon: at DC the sinks turn off
 * and the outputs rise to VDD, a state with one solution. In running, the
 * refresh capacitors, 6.5 MOhm at 1 MHz, make up the charge with a
-* common-mode shift of 1.5 mV at fast_hot. CMC is common to both sides, so
-* the sink does not reach the differential path. Its gate bias comes from a
-* branch of 17 to 40 nA, because a branch of 1 nA left a node that the
-* operating point of the block benches could not solve at slow_cold.
+* common-mode shift of about 1 mV at fast_hot. CMC is common to both
+* sides, so the sink does not reach the differential path. Its gate bias
+* comes from a branch of 17 to 40 nA, because a branch of 1 nA left a node
+* that the operating point of the block benches could not solve at
+* slow_cold.
 XMLB   VBL   VBP VDD VDD sg13_lv_pmos w=1.5u  l=10u          $ 25 nA from the pMOS replica at typ
 XMLD   VBL   VBL VSS VSS sg13_lv_nmos w=12u   l=20u  ng=80   $ 80 units of the sink's width
 XMLK1  CMC   VBL LK1 VSS sg13_lv_nmos w=0.15u l=80u          $ four units in series, each four times the length

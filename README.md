@@ -71,8 +71,8 @@ the trim.
 ## 2. Results
 
 The tables below give the figures of `signoff run` on both configurations,
-as run by `.ci/run` on a clean clone of commit 78935bd with an empty HOME on
-2026-12-25. The corners are typ (1.2 V, 27 C), slow_cold (1.08 V, -40 C,
+as run by `.ci/run` on a clean clone of commit f61e90e with an empty HOME on
+2026-12-26. The corners are typ (1.2 V, 27 C), slow_cold (1.08 V, -40 C,
 slow resistors and capacitors) and fast_hot (1.32 V, 125 C, fast resistors
 and capacitors), and samples are 30 fixed-seed mismatch runs at typ. Each
 figure is labelled with the netlist that made it: extracted for ts_sensor
@@ -94,13 +94,13 @@ and logic or routed for the decimator.
 | OTA1 DC gain, worse phase | at least 60 dB | 81.1 dB | 83.7 dB | 75.4 dB | schematic | met |
 | OTA1 phase margin, worse phase | at least 60 deg | 89.4 deg | 97.2 deg | 87.2 deg | schematic | met |
 | OTA2 DC gain, worse phase | at least 60 dB | 81.6 dB | 84.3 dB | 76.3 dB | schematic | met |
-| OTA2 phase margin, worse phase | at least 60 deg | 70.6 deg | 72.5 deg | 65.8 deg | schematic | met |
-| Common-mode loop phase margin | at least 45 deg | 81.4 deg | 81.1 deg | 82.6 deg | schematic | met |
-| OTA1 gain and phase margin in samples | at least 60 dB, 60 deg | 80.8 dB, 89.1 deg | | | schematic | met |
-| Integrator 1 density shift in samples | at most 0.02 | 0.0048 | | | schematic | met |
-| Density against prediction, 256 cycles from reset | at most 0.02 | 0.00008 | 0.0036 | 0.0011 | transistors | met |
-| Power at 1.2 V and 27 C | at most 200 uW | 100.1 uW | | | transistors | met |
-| Model density against the transistors, same window | at most 0.01 | 0 | 0 | 0 | model, transistors | met |
+| OTA2 phase margin, worse phase | at least 60 deg | 70.6 deg | 72.5 deg | 65.9 deg | schematic | met |
+| Common-mode loop phase margin | at least 45 deg | 81.2 deg | 80.9 deg | 82.3 deg | schematic | met |
+| OTA1 gain and phase margin in samples | at least 60 dB, 60 deg | 80.9 dB, 89.1 deg | | | schematic | met |
+| Integrator 1 density shift in samples | at most 0.02 | 0.0049 | | | schematic | met |
+| Density against prediction, 256 cycles from reset | at most 0.02 | 0.00008 | 0.0036 | 0.0050 | transistors | met |
+| Power at 1.2 V and 27 C | at most 200 uW | 99.7 uW | | | transistors | met |
+| Model density against the transistors, same window | at most 0.01 | 0 | 0 | 0.0039 | model, transistors | met |
 | Decimated temperature error after trim at 0 and 100 C | at most 2.5 C | 0.18 C | 0.46 C | 0.32 C | model | met |
 | Failed checks of the decimator's testbench | 0 | 0 | | | logic | met |
 | Unknown decimator outputs after reset in Icarus | 0 | 0 | | | logic | met |
@@ -121,33 +121,39 @@ The project's own rows are listed below, from the same run.
 | Comparator, 1 mV resolved | at most 100 ns | 0.77 ns | 1.59 ns | 0.56 ns | schematic | met |
 | Comparator reset clears D = 1 | 1 | 1 | 1 | 1 | schematic | met |
 | Reset sequence errors of ts_clkgen | 0 | 0 | 0 | 0 | schematic | met |
-| Non-overlap gap | at least 5 ns | 11.1 ns | 16.5 ns | 8.4 ns | schematic | met |
-| Integrator 1 density shift at the corners | at most 0.02 | 4e-6 | 5e-6 | 2.2e-5 | schematic | met |
-| OTA1 input common mode | 0.25 to 0.35 V | 0.307 V | 0.304 V | 0.315 V | transistors | met |
-| OTA2 input common mode | 0.25 to 0.35 V | 0.312 V | 0.307 V | 0.319 V | transistors | met |
-| Density corrected by integrator 1's final state | at most 0.005 | 5e-6 | 0.00017 | 3.2e-5 | transistors | met |
-| Common-mode levels at the end of reset | at most 20 mV | 5.1 mV | 2.7 mV | 16.5 mV | transistors | met |
+| Non-overlap gap | at least 5 ns | 9.0 ns | 12.9 ns | 7.1 ns | schematic | met |
+| Integrator 1 density shift at the corners | at most 0.02 | 7e-6 | 6e-6 | 2.1e-5 | schematic | met |
+| OTA1 input common mode | 0.25 to 0.35 V | 0.305 V | 0.303 V | 0.312 V | transistors | met |
+| OTA2 input common mode | 0.25 to 0.35 V | 0.309 V | 0.305 V | 0.316 V | transistors | met |
+| Density corrected by integrator 1's final state | at most 0.005 | 4e-6 | 0.00019 | 6e-6 | transistors | met |
+| Common-mode levels at the end of reset | at most 20 mV | 5.9 mV | 2.4 mV | 18.4 mV | transistors | met |
 | Least saturation margin of ts_sensor | at least 0.1 V | | 0.135 V | | extracted | met |
-| VSENS after a ramp against the operating point | at most 1 mV | 7e-5 mV | 6e-5 mV | 2e-5 mV | extracted sensor, schematic bias | met |
+| VSENS after a ramp against the operating point | at most 1 mV | 8e-5 mV | 6e-5 mV | 2e-5 mV | extracted sensor, schematic bias | met |
 | Sensor output noise, 1 Hz to 1.95 kHz (estimate from .noise) | at most 100 mK | 16.4 mK | 15.0 mK | 17.3 mK | extracted | met |
-| Accepted time points a cycle, whole-IP run | at most 250 | 1027 | 1032 | 930 | transistors | missed |
+| RSTN release after the nearest CLK rise, earliest | at least 0.4 ns | 0.77 ns | 1.24 ns | 0.52 ns | transistors | met |
+| RSTN release after the nearest CLK rise, latest | at most 5 ns | 0.77 ns | 1.26 ns | 0.52 ns | transistors | met |
+| Last change of BS after a CLK fall | at most 150 ns | 1.8 ns | 3.3 ns | 1.3 ns | transistors | met |
+| Accepted time points a cycle, whole-IP run | at most 250 | 410 | 429 | 390 | transistors | missed |
+| Newton iterations a cycle, whole-IP run | at most 730 | 1774 | 1836 | 1690 | transistors | missed |
 
-The whole-IP run took 2410, 2409 and 2168 s of one ngspice thread at typ,
+The whole-IP run took 1088, 1120 and 1016 s of one ngspice thread at typ,
 slow_cold and fast_hot (printed by the bitstream bench, not gated), while
 the other benches of the run shared the eight cores, and the whole CI run
-took 47.1 minutes, against the 480 s a corner and the 30 minutes that the
-architecture aims at. Time points must be forced through every switching
-burst to keep ngspice from stopping (Design Failures of the Temperature
-Sensor, Section 2.2), and the co-simulated decimator adds about 380 a cycle
-(Section 5.5 of the same document). In the same run the decimator's first
-word equals the bit-true sinc3 of the same 256 bits at every corner, and
-the model's window holds exactly as many ones as the transistors' (131, 203
-and 50). The three planted faults of signoff/tsense.toml (a start-up
-pull-up, a slip in the width of the correction's output device, a comb
-delay register) and the layout fault of signoff/ts_sensor.toml are each
-caught. At typ the run gives VSENS =
-0.509 V, a density of 0.5117 against a prediction of 0.5116, and swings of
-0.154 V and 0.085 V a side on integrators 1 and 2. The range crossings are
+took 25.8 minutes, under the 30 minutes that the architecture aims at. The
+run cost less than half of what it did at 21bb608 (3,827 to 4,233 Newton
+iterations a cycle and 2,127 to 2,345 s), but its iterations a cycle are
+still 2.3 to 2.5 times the 730 that fit the architecture's 480 s a corner,
+and both rows on the run's cost stay open (Design Failures of the
+Temperature Sensor, Section 5.7). In the same run the decimator, played in
+Icarus on the run's own edges, gives a first word equal to the bit-true
+sinc3 of the same 256 bits at every corner, and the model's window holds
+as many ones as the transistors' at typ and slow_cold (131 and 203) and
+one fewer at fast_hot (50 against 51). The three planted faults of
+signoff/tsense.toml (a start-up pull-up, a slip in the width of the
+correction's output device, a comb delay register) and the layout fault of
+signoff/ts_sensor.toml are each caught. At typ the run gives VSENS = 0.509
+V, a density of 0.5117 against a prediction of 0.5116, and swings of
+0.129 V and 0.072 V a side on integrators 1 and 2. The range crossings are
 recorded in doc/crossings.md (`make crossings` on commit df85dd3, before the
 fast start-up ramp got its 20 ns step), where every row is met at all four
 crossings. Every open item, with its reason, is in
