@@ -119,9 +119,10 @@ CW2ON o2n 0 20f
 * ----------------------------------------------------------------------------
 * CMFB operating point and common-mode injection
 * ----------------------------------------------------------------------------
-* The switched-capacitor CMFB has no DC path, so CMC is held by a 10 MOhm
-* resistor from a source that copies what the switched network settles to:
-* the refresh level VBN plus the output common-mode error. The resistor
+* The switched-capacitor CMFB's only DC path is a sink of tens of pA, which
+* would leave CMC near VSS, so CMC is held by a 10 MOhm resistor from a
+* source that copies what the switched network settles to: the refresh
+* level VBN plus the output common-mode error. The resistor
 * corner sits near 40 kHz, far below the crossover of either loop.
 *
 * The common-mode loop lies wholly inside ts_ota and has no break point. Its

@@ -5,6 +5,7 @@
 import numpy as np
 
 from measure.data import MeasureError
+from measure.waveform import crossings
 
 
 def transitions(time, signal, level):
@@ -49,12 +50,10 @@ def playback(time, clk, rstn, bs, level):
 def rstn_delays(time, clk, rstn, level, releases):
     # Each release of RSTN against the CLK rising edge nearest to it, signed,
     # so that a release just before its edge reads negative
-    released, high = transitions(time, rstn, level)
-    released = released[high]
+    released = crossings(time, rstn, level)
     if released.size != releases:
         raise MeasureError(f"RSTN is released {released.size} times, {releases} expected")
-    rises, high = transitions(time, clk, level)
-    rises = rises[high]
+    rises = crossings(time, clk, level)
     if not rises.size:
         raise MeasureError("CLK never rises")
     nearest = np.argmin(np.abs(released[:, None] - rises[None, :]), axis=1)
@@ -65,8 +64,7 @@ def bs_delays(time, clk, bs, level, start, stop):
     # Latest BS transition after each CLK fall, over the falls from the last
     # one before start to the last one before stop. A transition while CLK
     # is high reads as a delay of more than half a period.
-    falls, high = transitions(time, clk, level)
-    falls = falls[~high]
+    falls = crossings(time, clk, level, rising=False)
     first = np.flatnonzero(falls < start)
     if not first.size:
         raise MeasureError(f"CLK does not fall before {start * 1e6:.4f} us")

@@ -201,8 +201,9 @@ def sensor_sweep(folder, header, netlist):
 # their phases held in P2. The loop is closed for the operating point by an
 # inductor from each output to the opposite input, shifted to the input
 # common mode, and opened at F_GAIN by a large capacitor on the return node.
-# The switched-capacitor CMFB has no DC path, so CMC is held where the
-# switched network settles.
+# The switched-capacitor CMFB's only DC path is a sink of tens of pA,
+# which would leave CMC near VSS, so CMC is held where the switched network
+# settles.
 
 def ota_deck(header, netlist):
     blocks = []
