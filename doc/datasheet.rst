@@ -49,12 +49,12 @@ RSTN      output     synchronised reset, active low, for the decimator's rst_n
 
 RSTN rises 0.52 to 1.26 ns after the CLK edge that starts the modulator's
 first cycle, and BS makes its last change 1.3 to 3.3 ns after each CLK fall
-(fast_hot to slow_cold, bitstream bench, signoff sim of 6d4cb08). The bench
-prints both at every corner. The project's rows rstn_release_early and
-rstn_release_late hold the release of RSTN to 0.4 to 5.0 ns after the
-nearest CLK rising edge, and bs_valid holds the last change of BS to at
-most 150 ns after each CLK fall, the figures that the decimator's
-constraints assume.
+(fast_hot to slow_cold, bitstream bench, transistors, signoff sim of
+6d4cb08). The bench prints both at every corner. The project's rows
+rstn_release_early and rstn_release_late hold the release of RSTN to 0.4
+to 5.0 ns after the nearest CLK rising edge, and bs_valid holds the last
+change of BS to at most 150 ns after each CLK fall, the figures that the
+decimator's constraints assume.
 
 The decimator ts_sinc3 has the ports below. Its rst_n is driven by RSTN, so
 that the decimator's first bit is the forced bit of the modulator's first

@@ -835,8 +835,8 @@ be held for 8 cycles after power-up so that the feedback settles. The
 bitstream bench holds it as long from its operating point and prints how far
 the output and input levels of both integrators lie from VCMO and VCMI at
 the end of each reset. The worst of both resets is 5.9 mV at typ, 2.4 mV at
-slow_cold and 18.4 mV at fast_hot (bitstream bench, signoff sim of
-6d4cb08), each on the output level. At fast_hot that is mostly the static
+slow_cold and 18.4 mV at fast_hot (bitstream bench, transistors, signoff
+sim of 6d4cb08), each on the output level. At fast_hot that is mostly the static
 error of the feedback, and the sink that gives CMC its DC path adds about
 1 mV of it.
 
@@ -922,7 +922,7 @@ but moved integrator 2 by more than 0.1 mV, and are not used. The table below gi
 bench before and after. Before is one corner at a time on an idle
 machine, after is the three corners at once.
 
-.. list-table:: Whole bitstream bench before (21bb608) and after (6d4cb08)
+.. list-table:: Whole bitstream bench, transistors, before (21bb608) and after (6d4cb08)
    :header-rows: 1
 
    * - Corner

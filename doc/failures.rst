@@ -573,7 +573,7 @@ rusage and the CPU seconds that the bench prints. Before is 21bb608, one
 corner at a time on an idle machine. After is 6d4cb08, the three corners
 at once on an otherwise idle machine.
 
-.. list-table:: Whole bitstream bench, before and after
+.. list-table:: Whole bitstream bench, transistors, before and after
    :header-rows: 1
 
    * - Corner
