@@ -1,17 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# rstn_edge.py   Release of RSTN against the edge rate of CLK, transistors
+# rstn_edge.py   RSTN release against the CLK edge rate
 # ============================================================================
-# RSTN is the inverted output of the reset synchroniser in ts_clkgen, which
-# CLK clocks, so its delay behind the CLK pin's mid-rail crossing follows the
-# edge rate of CLK and the load on RSTN. Runs ts_modulator from reset with
-# three CLK drives: the bitstream bench's own (2 ns edges through 1 kOhm),
-# and 0.5 ns and 0.1 ns edges through 50 Ohm, as a logic clock gives; and
-# two loads on RSTN: the bitstream bench's 50 fF, and 5 fF, about one small
-# gate's input with a short wire, which releases earlier. Each run releases
-# RST twice (after the operating point and after a later assertion), both
-# mid-P2, and measures each release of RSTN against the CLK rising edge
-# nearest to it.
+# RSTN comes out of the reset synchroniser that CLK clocks, so its delay
+# behind the CLK pin follows the clock's edge rate and the load on RSTN.
 
 import os
 import sys
@@ -28,14 +20,15 @@ from transient import FIRST_EDGE, PERIOD, VREFN, VREFP, VREFX, forced_source, ru
 ROOT = Path.cwd()
 LEVELS = ["ip/ts_integrator.sp", "ip/ts_modulator.sp"]
 
-# Name, 0-100 % edge time of the source and its series resistance
+# CLK drives: the bitstream bench's own, then a logic clock's
+# (name, 0-100 % edge time of the source, series resistance)
 DRIVES = (
     ("2000ps", 2e-9,   1e3),
     ("500ps",  0.5e-9, 50.0),
     ("100ps",  0.1e-9, 50.0),
 )
 
-# Name and capacitance of the load on RSTN
+# RSTN loads: the bitstream bench's, then one small gate with a short wire
 LOADS = (
     ("50ff", 50e-15),
     ("5ff",  5e-15),

@@ -56,6 +56,35 @@ to 5.0 ns after the nearest CLK rising edge, and bs_valid holds the last
 change of BS to at most 150 ns after each CLK fall, the figures that the
 decimator's constraints assume.
 
+These figures are for CLK edges of 2 ns through 1 kOhm, the bitstream
+bench's drive, with 50 fF on RSTN. RSTN comes out of the reset synchroniser
+that CLK clocks, so sharper CLK edges and a lighter load bring the release
+earlier. The bench rstn_edge runs ts_modulator on transistors with the
+drives and loads below and gives the earliest of two releases, in ns after
+the CLK pin's mid-rail crossing (signoff sim of 6ebb552, one corner a run).
+The source edges of 2, 0.5 and 0.1 ns give 1.6, 0.40 and 0.08 ns from 10 to
+90 % at the CLK pin.
+
+==================  ============  =====  =========  ========
+CLK drive           Load on RSTN  typ    slow_cold  fast_hot
+==================  ============  =====  =========  ========
+2 ns, 1 kOhm        50 fF         0.78   1.24       0.52
+2 ns, 1 kOhm        5 fF          0.70   1.13       0.46
+0.5 ns, 50 Ohm      50 fF         0.54   0.81       0.40
+0.5 ns, 50 Ohm      5 fF          0.46   0.70       0.34
+0.1 ns, 50 Ohm      50 fF         0.44   0.69       0.33
+0.1 ns, 50 Ohm      5 fF          0.36   0.58       0.27
+==================  ============  =====  =========  ========
+
+With sharp CLK edges the release falls below the 0.4 ns of
+rstn_release_early: at fast_hot with 0.5 ns edges and 5 fF, and with 0.1 ns
+edges and either load, and at typ with 0.1 ns edges and 5 fF. ts_sinc3
+takes rst_n only into the register that retimes the release to the falling
+edge of CLK, about 500 ns away, so the decimator does not depend on this
+margin. User logic timed on RSTN must allow for the earlier release with
+its clock's edges and its load on RSTN. No drive sharper than 0.1 ns
+through 50 Ohm and no load lighter than 5 fF was run.
+
 The decimator ts_sinc3 has the ports below. Its rst_n is driven by RSTN, so
 that the decimator's first bit is the forced bit of the modulator's first
 cycle.

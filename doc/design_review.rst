@@ -14,7 +14,8 @@ reviewed before design work, and a second reading of it added two cases.
 The review of the first cut and of the changed architecture added cases 15
 to 22. The review of the trim search and the remote-diode input added cases
 23 to 27, and the review of the release at commit 21bb608 added cases 28 to
-40. The table below lists each finding with its failing case, its
+40. A reading of the interface figures against the clock's edge rate added
+case 41. The table below lists each finding with its failing case, its
 severity, the fix taken and the bench, row or pending item that covers it.
 A finding whose part is not built yet names the pending row that will carry
 it.
@@ -466,3 +467,22 @@ it.
      - pending row drawn_core for the capacitor. The datasheet, and the
        bitstream bench, which holds RST for 8 cycles from the operating
        point.
+   * - 41
+     - The README, the datasheet and the decimator's constraints gave the
+       release of RSTN as 0.52 to 1.26 ns after CLK with no condition on
+       the clock, but RSTN comes out of the synchroniser that CLK clocks,
+       and the figure holds for the bitstream bench's 2 ns CLK edges and
+       50 fF on RSTN only. With 0.1 ns edges through 50 Ohm and 5 fF on
+       RSTN it rises 0.27 ns after CLK at fast_hot and 0.36 ns at typ,
+       below the 0.4 ns of rstn_release_early (rstn_edge, signoff sim of
+       6ebb552).
+     - low
+     - No circuit change: ts_sinc3 takes rst_n only into the register that
+       retimes the release to the falling edge of CLK, and no requirement
+       limits this delay. The README, the datasheet's Section 2 and the
+       constraint file state the CLK edge of their figures, and the
+       datasheet gives the release for three CLK drives and two loads.
+       The constraint file's delays are unchanged.
+     - bench rstn_edge (no row), run with signoff sim for the datasheet;
+       rows rstn_release_early and rstn_release_late for the bitstream
+       bench's drive.

@@ -351,8 +351,9 @@ is a removal race on the same edge that takes the first bit. The release is
 now retimed by one register on the falling edge of CLK, so every other
 register leaves reset 500 ns before the rising edge that takes the first
 bit, and the constraint file gives rst_n 0.4 to 5 ns after CLK. RSTN, which
-now drives rst_n (Section 5.6), rises 0.52 to 1.26 ns after CLK (CI run of
-78935bd).
+now drives rst_n (Section 5.6), rises 0.52 to 1.26 ns after CLK with the
+bench's 2 ns CLK edges (CI run of 78935bd), and earlier with sharper edges
+(the datasheet, Section 2).
 
 5.3 Clock edges doubled in the co-simulation
 --------------------------------------------

@@ -22,10 +22,11 @@ module ts_sinc3 (
     logic             run_n;
 
     // Reset release
-    // rst_n is the IP's RSTN, which rises 0.5 to 1.3 ns after CLK: a removal
-    // race at that edge. The release is retimed to the falling edge, so the
-    // first rising edge after it still takes the bit of the modulator's
-    // first cycle.
+    // rst_n is the IP's RSTN, which rises 0.5 to 1.3 ns after CLK with 2 ns
+    // CLK edges, and earlier with sharper ones (0.27 ns at fast_hot with
+    // 0.1 ns edges and 5 fF): a removal race at that edge. The release is
+    // retimed to the falling edge, so the first rising edge after it still
+    // takes the bit of the modulator's first cycle.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             run_n <= 1'b0;

@@ -60,7 +60,7 @@ The top cell ts_top has the ports below.
 | VREFX | input | reference that VSENS is sampled against (0.50 V) |
 | VREFP, VREFN | input | DAC references (0.85 V and 0.25 V) |
 | BS | output | bitstream, valid from 150 ns after CLK falls |
-| RSTN | output | synchronised reset, active low, for the decimator's rst_n; rises 0.5 to 1.3 ns after the CLK edge that starts the first cycle |
+| RSTN | output | synchronised reset, active low, for the decimator's rst_n; rises 0.5 to 1.3 ns after the CLK edge that starts the first cycle with 2 ns CLK edges through 1 kOhm, and earlier with sharper edges (datasheet, Section 2) |
 
 The decimator ts_sinc3 has the ports clk, rst_n (asynchronous, active low,
 driven by RSTN), bs, dout[24:0] (full scale
@@ -130,8 +130,8 @@ The project's own rows are listed below, from the same run.
 | Least saturation margin of ts_sensor | at least 0.1 V | | 0.135 V | | extracted | met |
 | VSENS after a ramp against the operating point | at most 1 mV | 8e-5 mV | 6e-5 mV | 2e-5 mV | extracted sensor, schematic bias | met |
 | Sensor output noise, 1 Hz to 1.95 kHz (estimate from .noise) | at most 100 mK | 16.4 mK | 15.0 mK | 17.3 mK | extracted | met |
-| RSTN release after the nearest CLK rise, earliest | at least 0.4 ns | 0.77 ns | 1.24 ns | 0.52 ns | transistors | met |
-| RSTN release after the nearest CLK rise, latest | at most 5 ns | 0.77 ns | 1.26 ns | 0.52 ns | transistors | met |
+| RSTN release after the nearest CLK rise, earliest, 2 ns CLK edges | at least 0.4 ns | 0.77 ns | 1.24 ns | 0.52 ns | transistors | met |
+| RSTN release after the nearest CLK rise, latest, 2 ns CLK edges | at most 5 ns | 0.77 ns | 1.26 ns | 0.52 ns | transistors | met |
 | Last change of BS after a CLK fall | at most 150 ns | 1.8 ns | 3.3 ns | 1.3 ns | transistors | met |
 | Accepted time points a cycle, whole-IP run | at most 250 | 410 | 429 | 390 | transistors | missed |
 | Newton iterations a cycle, whole-IP run | at most 730 | 1774 | 1836 | 1690 | transistors | missed |
