@@ -56,14 +56,15 @@ to 5.0 ns after the nearest CLK rising edge, and bs_valid holds the last
 change of BS to at most 150 ns after each CLK fall, the figures that the
 decimator's constraints assume.
 
-These figures are for CLK edges of 2 ns through 1 kOhm, the bitstream
-bench's drive, with 50 fF on RSTN. RSTN comes out of the reset synchroniser
+The release figures above are for CLK edges of 2 ns through 1 kOhm, the
+bitstream bench's drive, with 50 fF on RSTN. RSTN comes out of the reset synchroniser
 that CLK clocks, so sharper CLK edges and a lighter load bring the release
 earlier. The bench rstn_edge runs ts_modulator on transistors with the
 drives and loads below and gives the earliest of two releases, in ns after
 the CLK pin's mid-rail crossing (signoff sim of 6ebb552, one corner a run).
 The source edges of 2, 0.5 and 0.1 ns give 1.6, 0.40 and 0.08 ns from 10 to
-90 % at the CLK pin.
+90 % at the CLK pin. The first row agrees with the bitstream bench's
+figures within 0.01 ns.
 
 ==================  ============  =====  =========  ========
 CLK drive           Load on RSTN  typ    slow_cold  fast_hot
