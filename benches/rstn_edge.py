@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.data import MeasureError, read_table, report
-from measure.interface import rstn_delays
+from measure.data import read_table, report
+from measure.interface import rise_time, rstn_delays
 from measure.waveform import transient_time
 from transient import FIRST_EDGE, PERIOD, VREFN, VREFP, VREFX, forced_source, run, simulate
 
@@ -97,20 +97,6 @@ wrdata {data} clk rstn
 """
 
 
-def edge_time(time, clk, vdd, start):
-    # 10 to 90 % rise time of the CLK pin at its first rising edge after start
-    after = time >= start
-    time, clk = time[after], clk[after]
-    times = []
-    for fraction in (0.1, 0.9):
-        index = np.flatnonzero((clk[:-1] < fraction * vdd) & (clk[1:] >= fraction * vdd))
-        if not index.size:
-            raise MeasureError(f"CLK does not rise through {fraction:.0%} of VDD after {start * 1e6:.3f} us")
-        k = index[0]
-        times.append(np.interp(fraction * vdd, clk[k:k + 2], time[k:k + 2]))
-    return times[1] - times[0]
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -125,7 +111,7 @@ def main():
             time = transient_time(table)
             clk, rstn = table.column("clk"), table.column("rstn")
             delays = rstn_delays(time, clk, rstn, vdd / 2, 2)
-            figures[f"clk_rise_{name}_ps"] = edge_time(time, clk, vdd, FIRST_EDGE + PERIOD - 0.1e-6) * 1e12
+            figures[f"clk_rise_{name}_ps"] = rise_time(time, clk, vdd, FIRST_EDGE + PERIOD - 0.1e-6) * 1e12
             figures[f"rstn_delay_min_ns_{name}"] = float(np.min(delays)) * 1e9
             figures[f"rstn_delay_max_ns_{name}"] = float(np.max(delays)) * 1e9
     report(figures)

@@ -84,6 +84,18 @@ def bs_delays(time, clk, bs, level, start, stop):
     return latest[np.isfinite(latest)]
 
 
+def rise_time(time, clk, vdd, start):
+    # 10 to 90 % of the first rising edge of CLK that starts after start
+    crossings_at = []
+    for fraction in (0.1, 0.9):
+        times = crossings(time, clk, fraction * vdd)
+        times = times[times >= (crossings_at[-1] if crossings_at else start)]
+        if not times.size:
+            raise MeasureError(f"CLK does not rise through {fraction:.0%} of VDD after {start * 1e6:.4f} us")
+        crossings_at.append(times[0])
+    return crossings_at[1] - crossings_at[0]
+
+
 def measure(time, clk, rstn, bs, level, start, stop, releases=2):
     rstn = rstn_delays(time, clk, rstn, level, releases)
     bs = bs_delays(time, clk, bs, level, start, stop)

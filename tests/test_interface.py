@@ -124,6 +124,44 @@ def test_rstn_without_clock_fails():
 
 
 # ----------------------------------------------------------------------------
+# CLK rise time
+# ----------------------------------------------------------------------------
+
+def ramps(*edges):
+    # Rising ramps of the given lengths at rise(1), rise(2) and so on, each
+    # falling again 100 ns later
+    vertices = [(0.0, 0.0)]
+    for cycle, length in enumerate(edges, 1):
+        vertices += [(rise(cycle), 0.0), (rise(cycle) + length, VDD),
+                     (rise(cycle) + 100 * NS, VDD), (rise(cycle) + 101 * NS, 0.0)]
+    vertices.append((rise(len(edges) + 2), 0.0))
+    return vertices
+
+
+def test_rise_time_is_80_percent_of_a_linear_ramp():
+    time, (clk,) = sample(ramps(2 * NS))
+    assert interface.rise_time(time, clk, VDD, 0.0) / NS == pytest.approx(1.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 0.1), (0.1, 2.0)])
+def test_rise_time_takes_the_first_edge_after_start(first, second):
+    time, (clk,) = sample(ramps(first * NS, second * NS))
+    assert interface.rise_time(time, clk, VDD, 0.0) / NS == pytest.approx(0.8 * first, abs=1e-6)
+    assert interface.rise_time(time, clk, VDD, rise(2) - 10 * NS) / NS == pytest.approx(0.8 * second, abs=1e-6)
+
+
+def test_rise_time_skips_an_edge_under_way_at_start():
+    time, (clk,) = sample(ramps(4 * NS, 1 * NS))
+    assert interface.rise_time(time, clk, VDD, rise(1) + 2 * NS) / NS == pytest.approx(0.8, abs=1e-6)
+
+
+def test_rise_time_without_a_later_edge_fails():
+    time, (clk,) = sample(ramps(2 * NS))
+    with pytest.raises(MeasureError, match="does not rise"):
+        interface.rise_time(time, clk, VDD, rise(1) + 10 * NS)
+
+
+# ----------------------------------------------------------------------------
 # BS valid after CLK falls
 # ----------------------------------------------------------------------------
 
