@@ -474,8 +474,8 @@ it.
        and the figure holds for the bitstream bench's 2 ns CLK edges and
        50 fF on RSTN only. With 0.1 ns edges through 50 Ohm and 5 fF on
        RSTN it rises 0.27 ns after CLK at fast_hot and 0.36 ns at typ,
-       below the 0.4 ns of rstn_release_early (rstn_edge, signoff sim of
-       6ebb552).
+       below the 0.4 ns of rstn_release_early (rstn_edge, ts_modulator on
+       transistors, signoff sim of 6ebb552).
      - low
      - No circuit change: ts_sinc3 takes rst_n only into the register that
        retimes the release to the falling edge of CLK, and no requirement
