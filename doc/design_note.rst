@@ -948,3 +948,29 @@ at typ took 2078 iterations a cycle against 2075 with the gates, so the
 phases no longer set the cost. The rest comes from the CLK edges
 themselves, where the comparator, the DAC switches, both samplers and both
 OTAs switch within a few nanoseconds.
+
+CI prints its total CPU and the ratio of that total to the whole-IP
+bench's CPU at typ. A ratio above 7 would not finish on 2 cores. The table
+below gives the CI run of 744f452 on a clean clone, on a machine with 8
+cores, which took 39.6 minutes of wall time.
+
+.. list-table:: CPU of the CI run of 744f452
+   :header-rows: 1
+
+   * - Item
+     - CPU seconds
+   * - CI run in all
+     - 9629
+   * - Whole bitstream bench, typ
+     - 1785
+   * - Whole bitstream bench, slow_cold
+     - 1782
+   * - Whole bitstream bench, fast_hot
+     - 1746
+   * - Ratio of the whole run to the bench at typ
+     - 5.40
+
+The bench made the same iterations a cycle as at 6d4cb08 (1690 to 1836)
+but took 1746 to 1785 s against 991 to 1074 s, so the machine ran slower,
+and the ratio is the figure to compare between runs. On 2 cores the 9629 s
+take at least 80 minutes.
