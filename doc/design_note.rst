@@ -971,6 +971,7 @@ cores, which took 39.6 minutes of wall time.
      - 5.40
 
 The bench made the same iterations a cycle as at 6d4cb08 (1690 to 1836)
-but took 1746 to 1785 s against 991 to 1074 s, so the machine ran slower,
-and the ratio is the figure to compare between runs. On 2 cores the 9629 s
-take at least 80 minutes.
+but took 1746 to 1785 s against 991 to 1074 s, so the machine ran slower.
+The ratio follows the machine's speed less than the seconds do, and is the
+figure to compare between runs. On 2 cores the 9629 s take at least 80
+minutes.
